@@ -1,5 +1,10 @@
 * Output divider with the range taps and the SEL decode
-.subckt feedback_divider SENSE FB SEL VIN GND
+.subckt feedback_divider VOUT SENSE FB SEL VIN GND
+
+* VOUT to SENSE, about 1 kOhm
+* The tie at the load shorts it in use. With SENSE left open it keeps the divider on
+* VOUT, at under 1% of output error.
+xsense_tie VOUT SENSE GND sky130_fd_pr__res_high_po w=1 l=3
 
 * six equal units, about 25 kOhm each
 * W=1 keeps the ratio's 3 sigma near 0.4 percent; L=75 sets 150 kOhm in all

@@ -6,7 +6,7 @@ xbias VIN GND iamp igate ibleed bias_reference
 xgatebias VIN VOUT vg igate GND gate_bias
 xamp VIN GND fb VREF gate iamp error_amp
 xpass VIN vg gate DRAIN VOUT ibleed iamp GND pass_stage
-xdivider SENSE fb SEL VIN GND feedback_divider
+xdivider VOUT SENSE fb SEL VIN GND feedback_divider
 .ends oveldo_core
 
 .subckt oveldo VIN VOUT SENSE VREF SEL GND

@@ -11,7 +11,9 @@ xpass DRAIN GATE VS VS sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=50 ad=72.5 as
 
 * Miller compensation across the pass, 28 pF
 * splits the amplifier pole from the output pole down to the bleed alone with 100 pF
-xmiller GATE DRAIN sky130_fd_pr__cap_mim_m3_1 w=118 l=118
+xmiller miller_mid DRAIN sky130_fd_pr__cap_mim_m3_1 w=118 l=118
+* about 5 kOhm in series puts a zero near 1.1 MHz, above 1/gm of the pass at the bleed alone
+xnulling GATE miller_mid GND sky130_fd_pr__res_high_po w=1 l=15
 
 * adaptive bias: one pass finger carries 1/50 of the pass current and half of that is drawn from
 * the amplifier's bias input, so the amplifier's currents and bandwidth rise with the load
@@ -40,4 +42,5 @@ cwire_vg VG GND 10f
 cwire_bias IBLEED GND 5f
 cwire_sense sense_drain GND 5f
 cwire_lift lift GND 5f
+cwire_miller miller_mid GND 10f
 .ends pass_stage
