@@ -8,14 +8,13 @@ vsupply source 0 pwl(0 0 {tramp} {vdd})
 rsupply source supply 1
 
 * Reference under test
-xbias supply 0 iamp igate ibleed icascode bias_reference
+xbias supply 0 iamp igate ibleed bias_reference
 
 * Regulator loads
 xamp load_amp load_amp supply supply sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vamp load_amp iamp dc 0
 xgate igate igate supply supply sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbleed ibleed ibleed 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcascode icascode icascode 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control
 set num_threads=1

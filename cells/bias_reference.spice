@@ -1,5 +1,5 @@
 * Self-biased current reference: beta multiplier with a stacked diode
-.subckt bias_reference VIN GND IAMP IGATE IBLEED ICASCODE
+.subckt bias_reference VIN GND IAMP IGATE IBLEED
 
 * Resistor branch
 xm3a pgate pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low density keeps VSG near 1.2 V for the 2.5 V headroom
@@ -33,10 +33,6 @@ xm9a bleed_drain pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=
 xm9b bleed_drain pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xm3b, 0.5 uA
 xm9c IBLEED cascode bleed_drain VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xm5c
 xm9d IBLEED cascode bleed_drain VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xm5c
-xm10a cascode_drain pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xm9a, for the amplifier's cascode bias
-xm10b cascode_drain pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xm9b
-xm10c ICASCODE cascode cascode_drain VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xm5c
-xm10d ICASCODE cascode cascode_drain VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xm5c
 
 * Start-up
 * The pull-up is ten long devices in series: once the core runs it draws
@@ -67,7 +63,6 @@ cw8 mirror_drain GND 5f
 cw9 sink_gate GND 5f
 cw10 cascode GND 5f
 cw11 bleed_drain GND 5f
-cw22 cascode_drain GND 5f
 cw12 start GND 5f
 cw13 pullup1 GND 5f
 cw14 pullup2 GND 5f

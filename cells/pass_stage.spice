@@ -1,5 +1,7 @@
 * Follower pre-regulator, pass device and bleed
-.subckt pass_stage VIN VG GATE DRAIN VOUT IBLEED ADAPT GND
+* MILLER and SLEW are joined to DRAIN and VOUT one level up, and SLEW_DOWN and SLEW_UP are
+* left open there: they let a bench break the Miller and gate-drive loops and bias the drive.
+.subckt pass_stage VIN VG GATE DRAIN MILLER VOUT SLEW SLEW_DOWN SLEW_UP IBLEED ADAPT GND
 
 * native follower, VS about 0.65 V under VG at 1 mA
 * W=200 in 20 fingers of 10 um: VGS at 1 mA stays near 0.65 V with 2 V of body bias
@@ -9,20 +11,22 @@ xfollower VIN VG VS GND sky130_fd_pr__nfet_05v0_nvt w=200 l=1 nf=20 ad=29 as=32 
 * W/L 1000 gives 1 mA at VSG 1.3 V and VSD 0.3 V at ss, -40 C
 xpass DRAIN GATE VS VS sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=50 ad=72.5 as=75.4 pd=529 ps=558
 
-* Miller compensation across the pass, 28 pF
-* splits the amplifier pole from the output pole down to the bleed alone with 100 pF
-xmiller miller_mid DRAIN sky130_fd_pr__cap_mim_m3_1 w=118 l=118
+* Miller compensation across the pass, 18 pF
+* with the 40 pF of the gate drive below, splits the amplifier pole from the output pole
+* down to the bleed alone with 100 pF
+xmiller miller_mid MILLER sky130_fd_pr__cap_mim_m3_1 w=95 l=95
 * about 5 kOhm in series puts a zero near 1.1 MHz, above 1/gm of the pass at the bleed alone
 xnulling GATE miller_mid GND sky130_fd_pr__res_high_po w=1 l=15
 
-* adaptive bias: one pass finger carries 1/50 of the pass current and half of that is drawn from
+* adaptive bias: one pass finger carries 1/50 of the pass current and all of it is drawn from
 * the amplifier's bias input, so the amplifier's currents and bandwidth rise with the load
 xsense sense_drain GATE VS VS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsenseref sense_drain sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xsenseout ADAPT sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsenseout ADAPT sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* about 2% of the copy lifts the gate, so the loop through the bias input is degenerative
-xliftsink lift sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about 4% of the copy lifts the gate against the regenerative part of the loop through the
+* bias input, which doubled with the copy's share
+xliftsink lift sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xliftref lift lift VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift GATE lift VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -35,6 +39,29 @@ xvgcap VG GND sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 xbleedref IBLEED IBLEED GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbleed VOUT IBLEED GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=10 ad=2.9 as=3.48 pd=24.6 ps=30.4
 
+* class-AB gate drive
+* Two common-gate devices carry VOUT's slew current into GATE through 20 pF each, the
+* NMOS pulling GATE down as VOUT falls and the PMOS lifting it as VOUT rises. Their 1 uA
+* of standing current flows from VS through both into GND and nets to zero at GATE.
+xdrive_sink drive_mirror IBLEED GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the 1 uA bleed reference
+xdrive_mirror drive_mirror drive_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrive_source bias_down drive_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA into the NMOS replica
+
+* pull-down half, NMOS replica and common-gate device on equal 100 kOhm degeneration
+xreplica_down bias_down bias_down replica_down GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrreplica_down replica_down GND GND sky130_fd_pr__res_high_po w=0.35 l=100 ; 0.1 V at 1 uA keeps the source clear of ground
+xdown GATE bias_down SLEW_DOWN GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; L=0.5 for speed
+xrdown SLEW_DOWN GND GND sky130_fd_pr__res_high_po w=0.35 l=100
+xcdown SLEW SLEW_DOWN sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* pull-up half, PMOS replica and common-gate device hung from VS
+xreplica_sink bias_up IBLEED GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA out of the PMOS replica
+xreplica_up bias_up bias_up replica_up replica_up sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrreplica_up VS replica_up GND sky130_fd_pr__res_high_po w=0.35 l=100
+xup GATE bias_up SLEW_UP SLEW_UP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the NMOS width for a like gm
+xrup VS SLEW_UP GND sky130_fd_pr__res_high_po w=0.35 l=100
+xcup SLEW SLEW_UP sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
 * estimated wire loads
 cwire_vs VS GND 100f
 cwire_gate GATE GND 20f
@@ -43,4 +70,8 @@ cwire_bias IBLEED GND 5f
 cwire_sense sense_drain GND 5f
 cwire_lift lift GND 5f
 cwire_miller miller_mid GND 10f
+cwire_slew_down SLEW_DOWN GND 10f
+cwire_slew_up SLEW_UP GND 10f
+cwire_bias_down bias_down GND 5f
+cwire_bias_up bias_up GND 5f
 .ends pass_stage

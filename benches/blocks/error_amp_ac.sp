@@ -10,9 +10,8 @@
 * amplifier under test
 vin vin 0 {vdd}
 iamp iamp 0 2u
-icascode vin icascode 1u
 vinp inp 0 0.6 ac 1
-x1 vin 0 inp inn out iamp icascode error_amp
+x1 vin 0 inp inn out iamp error_amp
 cl out 0 2p
 
 * DC servo
@@ -25,11 +24,10 @@ vshift inn filtered {0.6-vt}
 * output current
 vin2 vin2 0 {vdd}
 iamp2 iamp2 0 2u
-icascode2 vin2 icascode2 1u
 vinp2 inp2 0 0.6
 vinn2 inn2 0 0.6
 vout2 out2 0 {vdd/2}
-x2 vin2 0 inp2 inn2 out2 iamp2 icascode2 error_amp
+x2 vin2 0 inp2 inn2 out2 iamp2 error_amp
 
 .control
 set num_threads=1
