@@ -25,6 +25,34 @@ reference step) stops the post script with a non-zero exit, so the run fails.
 A record that is complete but shows a dead or wrong circuit gives a figure
 that fails its row.
 
+Windows and final values
+------------------------
+
+Levels are time-weighted means over a window. Every window that a mean is
+taken over must have a peak-to-peak ripple of at most 1% of nominal (of the
+expected current in bias_start). Otherwise the figures that use the level
+fail and a note names the window. The quiescent current is not trusted on a
+rippling output.
+
+A settling figure also needs a flat final value. The spread (maximum less
+minimum) of the final window and its drift (the mean of its second half less
+that of its first) must each stay within a tenth of the settling band, or the
+figure fails with a note that names the check. A sustained oscillation inside
+the band therefore never reads as settled.
+
+The slowest internal filter (the amplifier's reference filter, 0.93 MOhm and
+10 pF, about 9 us at tt) must have settled before a level is read. Benches
+with final values give ``tau``, the bound of that time constant over corners
+(15e-6 s). Where a level is read before the first event, ``t_on`` gives the
+end of the power-up (the input ramp, and the load's edge where the load comes
+on later). Each window must start at least five ``tau`` after the event before
+it, or the post script stops. A ``tau`` below 15e-6 is refused.
+
+Figures that read the output around an event (an undershoot, a peak, a
+ringing share, a recovery) need the output within 3% of nominal before and
+after the event. Otherwise they print a value that fails the row, such as
+1000 for an upper limit or 0 for the lowest output of a dip.
+
 Manifest keys by bench
 ----------------------
 
@@ -46,19 +74,44 @@ Manifest keys by bench
    * - psrr
      - ``file nominal vin load cl vout_op use``
      - ``v(vout)``, ``v(vdd)``
-   * - load_step
-     - ``file nominal vin t_rise t_fall t_ring``
+   * - load_step, ``kind=step``
+     - ``file nominal vin kind tau t_on t_rise t_fall t_ring``
+     - ``v(vout)``
+   * - load_step, ``kind=pulse``
+     - ``file nominal vin kind tau t_on t_pulse``
      - ``v(vout)``
    * - startup
-     - ``file nominal kind t0 t_short``
+     - ``file nominal kind tau t0 t_short``
      - ``v(vout)``
    * - quiescent
      - ``file t0 t1 nominal``
      - ``i(vsupply)``, ``v(vout)``
    * - bias_start
-     - ``file t_end expected``
+     - ``file tau t_end expected``
      - ``i(vamp)``
 
 The loop deck breaks the loop with ``vprobe x drain dc 0 ac {tv}`` and
 ``iprobe 0 x dc 0 ac {ti}``; ``file_v`` holds the run with ``tv=1 ti=0`` and
 ``file_i`` the run with ``tv=0 ti=1``, over the same frequencies.
+
+Load-step schedules
+-------------------
+
+Every regulator transient starts from all nodes at zero with a ramp of the
+input. A ``t_*`` key gives the start of an edge, and ``vin`` is the input of
+the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - load capacitance
+     - schedule
+   * - load_step, ``kind=step``
+     - 100 pF
+     - 10 uA load, 1 mA from ``t_rise`` (1 us edge), 10 uA from ``t_fall``
+       (1 us edge), 12 uA from ``t_ring`` (50 ns edge)
+   * - load_step, ``kind=pulse``
+     - 10 pF
+     - no load beyond the bleed, 1 mA for 100 ns from ``t_pulse`` (10 ns
+       edges)

@@ -196,6 +196,51 @@ def extreme(record, values, start, end, what, highest):
     return float(samples.max() if highest else samples.min())
 
 
+# Levels
+
+RIPPLE_SHARE = 0.01
+SETTLED_CYCLES = 5
+
+
+class Level:
+    """Mean of a window, with its peak-to-peak spread and the drift from its first half to its second."""
+
+    def __init__(self, record, values, start, end, what):
+        _, samples = window(record, values, start, end, what)
+        middle = 0.5 * (start + end)
+        self.what = what
+        self.mean = mean(record, values, start, end, what)
+        self.spread = float(samples.max() - samples.min())
+        self.drift = mean(record, values, middle, end, what) - mean(record, values, start, middle, what)
+
+    def ripple_problem(self, nominal, unit="V"):
+        if self.spread > RIPPLE_SHARE * abs(nominal):
+            return (
+                f"{self.what} ripples by {self.spread:.4g} {unit} peak to peak, "
+                f"more than 1% of nominal {nominal:.4g} {unit}"
+            )
+        return None
+
+    def flatness_problems(self, band, unit="V"):
+        # A final value that still moves or swings is not one that the output settled to.
+        limit = 0.1 * band
+        problems = []
+        if self.spread > limit:
+            problems.append(f"{self.what} spreads by {self.spread:.4g} {unit}, more than a tenth of the band ({limit:.4g} {unit})")
+        if abs(self.drift) > limit:
+            problems.append(f"{self.what} drifts by {self.drift:.4g} {unit}, more than a tenth of the band ({limit:.4g} {unit})")
+        return problems
+
+
+def check_outlasts(line, tau, event, event_name, start, what):
+    # the margin only absorbs the decimal printing of the manifest's times
+    if start - event < SETTLED_CYCLES * tau * (1 - 1e-9):
+        raise MeasError(
+            f"{line.where()}: {what} starts {(start - event) * 1e6:.4g} us after {event_name}, "
+            f"less than {SETTLED_CYCLES} tau ({SETTLED_CYCLES * tau * 1e6:.4g} us)"
+        )
+
+
 def settle_time(record, values, start, end, target, band, hold, what):
     """Time from which values stay within band of target up to end, or None if they leave it after end - hold.
 

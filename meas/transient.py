@@ -3,11 +3,73 @@ import math
 
 import numpy as np
 
-from .records import MeasError, extreme, mean, settle_time, window, within
+from .records import Level, MeasError, check_outlasts, extreme, settle_time, window, within
 from .report import worst_signed
 
 MICRO = 1e-6
 FAILED_SETTLING_US = 1000.0
+FAILED_ERROR_PCT = 100.0
+FAILED_HIGH = 1000.0
+FAILED_LOW = 0.0
+
+# Bound over corners of the slowest internal filter (the amplifier's reference filter, about 9 us at tt).
+SLOWEST_FILTER = 15e-6
+
+
+class Trace:
+    """One column of a line's record, with the levels and extremes taken from it."""
+
+    def __init__(self, line, column):
+        self.line = line
+        self.record = line.record("file", "time")
+        self.values = self.record.column(column)
+        self.end = float(self.record.x[-1])
+        self.tau = line.value("tau")
+        if self.tau < SLOWEST_FILTER:
+            raise MeasError(
+                f"{line.where()}: tau={self.tau:g} is below {SLOWEST_FILTER:g}, the bound of the slowest internal filter"
+            )
+
+    def level(self, event, event_name, start, end, what):
+        check_outlasts(self.line, self.tau, event, event_name, start, what)
+        return Level(self.record, self.values, start, end, what)
+
+    def lowest(self, start, end, what):
+        return extreme(self.record, self.values, start, end, what, highest=False)
+
+    def highest(self, start, end, what):
+        return extreme(self.record, self.values, start, end, what, highest=True)
+
+    def settle(self, start, end, final, share, hold, notes, unit="V"):
+        """Time in us from start until the values stay within share of a flat final level up to end."""
+        band = share * abs(final.mean)
+        if trouble(notes, *final.flatness_problems(band, unit)):
+            return FAILED_SETTLING_US
+        settled = settle_time(self.record, self.values, start, end, final.mean, band, hold, "settling")
+        if settled is None:
+            notes.append(f"the record leaves {share * 100:g}% of its final value within {hold / MICRO:g} us of the window's end")
+            return FAILED_SETTLING_US
+        return (settled - start) / MICRO
+
+
+def trouble(notes, *problems):
+    """Add the problems that are not None to notes, and tell whether there was one."""
+    found = [problem for problem in problems if problem]
+    for problem in found:
+        if problem not in notes:
+            notes.append(problem)
+    return bool(found)
+
+
+def alive(level, nominal):
+    if not within(level.mean, nominal, 0.03):
+        return f"{level.what} {level.mean:.6g} V is not within 3% of nominal"
+    return level.ripple_problem(nominal)
+
+
+def summary(line, keys, values, notes):
+    text = f"condition {line.label(*keys)}: " + ", ".join(values)
+    return "; ".join([text] + notes)
 
 
 def regulate(manifest, report):
@@ -16,10 +78,13 @@ def regulate(manifest, report):
         nominal = line.value("nominal")
         start, end = line.value("t0"), line.value("t1")
         record = line.record("file", "time")
-        vout = mean(record, record.column("v(vout)"), start, end, "t0..t1")
-        error = (vout - nominal) / nominal * 100
+        vout = Level(record, record.column("v(vout)"), start, end, "vout over t0..t1")
+        error = (vout.mean - nominal) / nominal * 100
+        note = vout.ripple_problem(nominal)
+        if note:
+            error = FAILED_ERROR_PCT
         errors.append(error)
-        report.info(f"condition {line.label('file')}: vout {vout:.6g} V, error {error:.4g} %")
+        report.info(summary(line, ["file"], [f"vout {vout.mean:.6g} V", f"error {error:.4g} %"], [note] if note else []))
     report.figure("error_pct", worst_signed(errors))
 
 
@@ -45,14 +110,18 @@ class Plateau:
 
         start, end = line.value("t0"), line.value("t1")
         record = line.record("file", "time")
-        self.vout = mean(record, record.column("v(vout)"), start, end, "t0..t1")
-        self.gate = mean(record, record.column("v(xdut.xcore.gate)"), start, end, "t0..t1")
-        self.source = mean(record, record.column("v(xdut.xcore.xpass.vs)"), start, end, "t0..t1")
+        level = Level(record, record.column("v(vout)"), start, end, f"vout over t0..t1 at {line.label('vin', 'load', 'vref')}")
+        self.vout = level.mean
+        self.ripple = level.spread
+        self.ripple_problem = level.ripple_problem(self.nominal)
+        self.gate = Level(record, record.column("v(xdut.xcore.gate)"), start, end, "t0..t1").mean
+        self.source = Level(record, record.column("v(xdut.xcore.xpass.vs)"), start, end, "t0..t1").mean
 
     def describe(self):
         return (
             f"plateau {self.line.label('vin', 'load', 'vref')}: vout {self.vout:.6g} V, gate {self.gate:.6g} V, "
-            f"VSD {self.source - self.vout:.4g} V, VSG {self.source - self.gate:.4g} V"
+            f"VSD {self.source - self.vout:.4g} V, VSG {self.source - self.gate:.4g} V, "
+            f"ripple {self.ripple * 1000:.4g} mV"
         )
 
 
@@ -87,6 +156,14 @@ def off_nominal(plateau):
     )
 
 
+def rippled(report, figure, plateaus):
+    """Report the plateaus whose output ripples too much for a mean, and tell whether there was one."""
+    found = [plateau for plateau in plateaus if plateau.ripple_problem]
+    for plateau in found:
+        report.info(f"{figure} failed: {plateau.ripple_problem}")
+    return bool(found)
+
+
 def dc(manifest, report):
     plateaus = [Plateau(line) for line in manifest.lines]
     for plateau in plateaus:
@@ -99,13 +176,18 @@ def dc(manifest, report):
         raise MeasError(f"dc manifest: no line with vref={STEP_VREF} for the reference step")
 
     # Accuracy
-    report.figure("error_pct", worst_signed([(p.vout - p.nominal) / p.nominal * 100 for p in base]))
+    if rippled(report, "accuracy", base):
+        report.figure("error_pct", FAILED_ERROR_PCT)
+    else:
+        report.figure("error_pct", worst_signed([(p.vout - p.nominal) / p.nominal * 100 for p in base]))
 
     # Load regulation
     vins = distinct(p.vin for p in base)
     light = find_plateau(base, vins[0], 0.0, False)
     heavy = find_plateau(base, vins[0], 1e-3, False)
-    if within(light.vout, light.nominal, 0.03):
+    if rippled(report, "load regulation", [light, heavy]):
+        report.figure("load_regulation_pct", 100)
+    elif within(light.vout, light.nominal, 0.03):
         report.figure("load_regulation_pct", (heavy.vout - light.vout) / light.vout * 100)
     else:
         report.info(f"load regulation failed: {off_nominal(light)}")
@@ -116,13 +198,17 @@ def dc(manifest, report):
         raise MeasError(f"dc manifest: line regulation needs two inputs, only vin={vins[0]:g} given")
     slopes = []
     dead = []
+    used = []
     for load in distinct(p.load for p in base if math.isclose(p.vin, vins[0], rel_tol=1e-6)):
         low = find_plateau(base, vins[0], load, False)
         high = find_plateau(base, vins[-1], load, False)
+        used += [low, high]
         if not within(low.vout, low.nominal, 0.03):
             dead.append(low)
         slopes.append((high.vout - low.vout) / (vins[-1] - vins[0]) * 1000)
-    if dead:
+    if rippled(report, "line regulation", used):
+        report.figure("line_regulation_mv_per_v", 1000)
+    elif dead:
         report.info(f"line regulation failed: {off_nominal(dead[0])}")
         report.figure("line_regulation_mv_per_v", 1000)
     else:
@@ -131,13 +217,17 @@ def dc(manifest, report):
     # Reference step
     ratios = []
     dead = []
+    used = []
     for step in steps:
         before = find_plateau(base, step.vin, step.load, False)
+        used += [before, step]
         if not within(before.vout, before.nominal, 0.03):
             dead.append(before)
         expected = (STEP_VREF - BASE_VREF) * step.nominal / BASE_VREF
         ratios.append(((step.vout - before.vout) / expected - 1) * 100)
-    if dead:
+    if rippled(report, "reference step", used):
+        report.figure("ref_step_error_pct", 100)
+    elif dead:
         report.info(f"reference step failed: {off_nominal(dead[0])}")
         report.figure("ref_step_error_pct", 100)
     else:
@@ -146,92 +236,131 @@ def dc(manifest, report):
 
 # Load steps
 
-# smallest ring-down dip that is read; a smaller one says nothing about the loop's response
+HOLD = 2 * MICRO
+FINAL_HOLD = 5 * MICRO
+
+# smallest dip that a ringing share is read from; a smaller one says nothing about the loop's response
 MINIMUM_DIP = 1e-3
 
 
-def load_step(manifest, report):
-    undershoots, settlings, overshoots, ringdowns = [], [], [], []
+def kinds_of(manifest, bench, kinds):
+    lines = {kind: [] for kind in kinds}
     for line in manifest.lines:
-        nominal = line.value("nominal")
-        rise, fall, reference = line.value("t_rise"), line.value("t_fall"), line.value("t_ring")
-        if not rise < fall < reference:
-            raise MeasError(f"{line.where()}: expected t_rise < t_fall < t_ring")
-        record = line.record("file", "time")
-        vout = record.column("v(vout)")
-        end = record.x[-1]
-        if end - 2 * MICRO < reference:
-            raise MeasError(f"{record.path}: record ends less than 2 us after t_ring")
-        notes = []
+        lines[line.choice("kind", kinds)].append(line)
+    for kind, found in lines.items():
+        if not found:
+            raise MeasError(f"{bench} manifest: no line with kind={kind}")
+    return lines
 
-        before = mean(record, vout, rise - 2 * MICRO, rise, "before t_rise")
-        undershoot = (before - extreme(record, vout, rise, fall, "t_rise..t_fall", highest=False)) * 1000
-        if not within(before, nominal, 0.03):
-            notes.append(f"vout before the load step {before:.6g} V is not within 3% of nominal")
-            undershoot = 1000.0
 
-        high = mean(record, vout, fall - 2 * MICRO, fall, "before t_fall")
-        if within(high, nominal, 0.03):
-            settled = settle_time(record, vout, rise, fall, high, 0.01 * abs(high), 2 * MICRO, "t_rise..t_fall")
-            if settled is None:
-                notes.append("vout leaves 1% of its loaded value in the last 2 us before t_fall")
-                settling = FAILED_SETTLING_US
-            else:
-                settling = (settled - rise) / MICRO
-        else:
-            notes.append(f"loaded vout {high:.6g} V is not within 3% of nominal")
-            settling = FAILED_SETTLING_US
+def rebound_pct(samples, before, final, notes, what):
+    """Rebound past the final value after the lowest sample, as a share of the dip from before."""
+    lowest = int(np.argmin(samples))
+    dip = before - samples[lowest]
+    if dip < MINIMUM_DIP:
+        notes.append(f"{what} dipped vout by {dip * 1000:.4g} mV, at least {MINIMUM_DIP * 1000:g} mV needed")
+        return None
+    return (samples[lowest:].max() - final) / dip * 100
 
-        low = mean(record, vout, reference - 2 * MICRO, reference, "before t_ring")
-        overshoot = (extreme(record, vout, fall, reference, "t_fall..t_ring", highest=True) - low) * 1000
-        if not within(low, nominal, 0.03):
-            notes.append(f"vout before the ring-down pulse {low:.6g} V is not within 3% of nominal")
-            overshoot = 1000.0
 
-        # ring-down: rebound past the final value after the dip of a small load step
-        final = mean(record, vout, end - 2 * MICRO, end, "last 2 us")
-        _, samples = window(record, vout, reference, end, "t_ring..end")
-        lowest = int(np.argmin(samples))
-        dip = final - samples[lowest]
-        if not within(low, nominal, 0.03):
-            ringdown = 100.0
-        elif dip < MINIMUM_DIP:
-            notes.append(f"the ring-down pulse dipped vout by {dip * 1000:.4g} mV, at least {MINIMUM_DIP * 1000:g} mV needed")
-            ringdown = 100.0
-        else:
-            ringdown = (samples[lowest:].max() - final) / dip * 100
+def step_figures(line):
+    trace = Trace(line, "v(vout)")
+    nominal = line.value("nominal")
+    on, rise, fall, ring = line.value("t_on"), line.value("t_rise"), line.value("t_fall"), line.value("t_ring")
+    if not on <= rise < fall < ring:
+        raise MeasError(f"{line.where()}: expected t_on <= t_rise < t_fall < t_ring")
+    notes = []
 
-        undershoots.append(undershoot)
-        settlings.append(settling)
-        overshoots.append(overshoot)
-        ringdowns.append(ringdown)
-        summary = (
-            f"condition {line.label('vin')}: undershoot {undershoot:.4g} mV, settling {settling:.4g} us, "
-            f"overshoot {overshoot:.4g} mV, ringdown {ringdown:.4g} %"
-        )
-        report.info("; ".join([summary] + notes))
+    before = trace.level(on, "t_on", rise - HOLD, rise, "vout before t_rise")
+    loaded = trace.level(rise, "t_rise", fall - HOLD, fall, "vout before t_fall")
+    light = trace.level(fall, "t_fall", ring - HOLD, ring, "vout before t_ring")
+    final = trace.level(ring, "t_ring", trace.end - HOLD, trace.end, "vout in the last 2 us")
+    found = {}
 
-    report.figure("undershoot_mv", max(undershoots))
-    report.figure("settling_us", max(settlings))
-    report.figure("overshoot_mv", max(overshoots))
-    report.figure("ringdown_overshoot_pct", max(ringdowns))
+    # Rising edge
+    if trouble(notes, alive(before, nominal)):
+        found["undershoot_mv"] = FAILED_HIGH
+    else:
+        found["undershoot_mv"] = (before.mean - trace.lowest(rise, fall, "t_rise..t_fall")) * 1000
+
+    if trouble(notes, alive(loaded, nominal)):
+        found["settling_us"] = FAILED_SETTLING_US
+    else:
+        found["settling_us"] = trace.settle(rise, fall, loaded, 0.01, HOLD, notes)
+
+    found["step_ringing_pct"] = FAILED_HIGH
+    if not trouble(notes, alive(before, nominal), alive(loaded, nominal)):
+        _, samples = window(trace.record, trace.values, rise, fall, "t_rise..t_fall")
+        share = rebound_pct(samples, before.mean, loaded.mean, notes, "the 1 mA step")
+        if share is not None:
+            found["step_ringing_pct"] = share
+
+    # Falling edge
+    if trouble(notes, alive(light, nominal)):
+        found["overshoot_mv"] = FAILED_HIGH
+    else:
+        found["overshoot_mv"] = (trace.highest(fall, ring, "t_fall..t_ring") - light.mean) * 1000
+
+    if trouble(notes, alive(loaded, nominal), alive(light, nominal)):
+        found["release_peak_pct"] = FAILED_HIGH
+    else:
+        found["release_peak_pct"] = trace.highest(fall, ring, "t_fall..t_ring") / nominal * 100
+
+    # Ring-down after the small step
+    found["ringdown_overshoot_pct"] = 100.0
+    if not trouble(notes, alive(light, nominal), alive(final, nominal)):
+        _, samples = window(trace.record, trace.values, ring, trace.end, "t_ring..end")
+        share = rebound_pct(samples, final.mean, final.mean, notes, "the ring-down pulse")
+        if share is not None:
+            found["ringdown_overshoot_pct"] = share
+    return found, notes
+
+
+def pulse_figures(line):
+    trace = Trace(line, "v(vout)")
+    nominal = line.value("nominal")
+    on, pulse = line.value("t_on"), line.value("t_pulse")
+    notes = []
+    before = trace.level(on, "t_on", pulse - HOLD, pulse, "vout before t_pulse")
+    after = trace.level(pulse, "t_pulse", trace.end - HOLD, trace.end, "vout in the last 2 us")
+    if trouble(notes, alive(before, nominal), alive(after, nominal)):
+        return {"pulse_dip_pct": FAILED_LOW, "pulse_peak_pct": FAILED_HIGH}, notes
+    return {
+        "pulse_dip_pct": trace.lowest(pulse, trace.end, "t_pulse..end") / nominal * 100,
+        "pulse_peak_pct": trace.highest(pulse, trace.end, "t_pulse..end") / nominal * 100,
+    }, notes
+
+
+def gather(report, lines, measure, keys, units):
+    """Figures of every line, a list for each name, with one summary line for each condition."""
+    gathered = {name: [] for name in units}
+    for line in lines:
+        found, notes = measure(line)
+        values = []
+        for name, unit in units.items():
+            gathered[name].append(found[name])
+            values.append(f"{name} {found[name]:.4g} {unit}")
+        report.info(summary(line, keys, values, notes))
+    return gathered
+
+
+def load_step(manifest, report):
+    lines = kinds_of(manifest, "load_step", ("step", "pulse"))
+    steps = gather(
+        report, lines["step"], step_figures, ["kind", "vin"],
+        {"undershoot_mv": "mV", "settling_us": "us", "step_ringing_pct": "%", "overshoot_mv": "mV",
+         "release_peak_pct": "%", "ringdown_overshoot_pct": "%"},
+    )
+    pulses = gather(report, lines["pulse"], pulse_figures, ["kind", "vin"], {"pulse_dip_pct": "%", "pulse_peak_pct": "%"})
+
+    for name in ("undershoot_mv", "settling_us", "overshoot_mv", "ringdown_overshoot_pct", "release_peak_pct",
+                 "step_ringing_pct"):
+        report.figure(name, max(steps[name]))
+    report.figure("pulse_dip_pct", min(pulses["pulse_dip_pct"]))
+    report.figure("pulse_peak_pct", max(pulses["pulse_peak_pct"]))
 
 
 # Start-up
-
-def settle_from(record, values, start, nominal, what):
-    """Settling in us from start to a final value taken over the last 5 us, and a note when it fails."""
-    end = record.x[-1]
-    if end - 5 * MICRO < start:
-        raise MeasError(f"{record.path}: record ends less than 5 us after {what}")
-    final = mean(record, values, end - 5 * MICRO, end, "last 5 us")
-    if not within(final, nominal, 0.03):
-        return FAILED_SETTLING_US, f"final vout {final:.6g} V is not within 3% of nominal"
-    settled = settle_time(record, values, start, end, final, 0.01 * abs(final), 5 * MICRO, f"{what}..end")
-    if settled is None:
-        return FAILED_SETTLING_US, "vout leaves 1% of its final value in the last 5 us"
-    return (settled - start) / MICRO, None
-
 
 def startup(manifest, report):
     kinds = {"ramp": [], "held": [], "short": []}
@@ -239,19 +368,20 @@ def startup(manifest, report):
     for line in manifest.lines:
         kind = line.choice("kind", tuple(kinds))
         nominal = line.value("nominal")
-        record = line.record("file", "time")
-        vout = record.column("v(vout)")
-        if kind == "short":
-            settling, note = settle_from(record, vout, line.value("t_short"), nominal, "t_short")
-        else:
-            settling, note = settle_from(record, vout, line.value("t0"), nominal, "t0")
+        trace = Trace(line, "v(vout)")
+        event_name = "t_short" if kind == "short" else "t0"
+        event = line.value(event_name)
+        notes = []
+        final = trace.level(event, event_name, trace.end - FINAL_HOLD, trace.end, "vout in the last 5 us")
+        dead = trouble(notes, alive(final, nominal))
+        settling = FAILED_SETTLING_US if dead else trace.settle(event, trace.end, final, 0.01, FINAL_HOLD, notes)
         kinds[kind].append(settling)
-        summary = f"condition {line.label('kind', 'file')}: settling {settling:.4g} us"
+        values = [f"settling {settling:.4g} us"]
         if kind == "ramp":
-            peak = float(vout.max()) / nominal * 100
+            peak = FAILED_HIGH if dead else float(trace.values.max()) / nominal * 100
             peaks.append(peak)
-            summary += f", peak {peak:.4g} % of nominal"
-        report.info("; ".join([summary] + ([note] if note else [])))
+            values.append(f"peak {peak:.4g} % of nominal")
+        report.info(summary(line, ["kind", "file"], values, notes))
 
     for kind, figure in (("ramp", "settling_us"), ("held", "held_settling_us"), ("short", "short_recovery_us")):
         if not kinds[kind]:
@@ -271,14 +401,14 @@ def quiescent(manifest, report):
         start, end = line.value("t0"), line.value("t1")
         record = line.record("file", "time")
         # ngspice counts the current that a source delivers as negative.
-        current = -mean(record, record.column("i(vsupply)"), start, end, "t0..t1") / MICRO
-        vout = mean(record, record.column("v(vout)"), start, end, "t0..t1")
-        summary = f"condition {line.label('file')}: input {current:.4g} uA, vout {vout:.6g} V"
-        if not within(vout, nominal, 0.03):
-            summary += "; vout is not within 3% of nominal, so the current is not trusted"
+        current = -Level(record, record.column("i(vsupply)"), start, end, "t0..t1").mean / MICRO
+        vout = Level(record, record.column("v(vout)"), start, end, "vout over t0..t1")
+        notes = []
+        if trouble(notes, alive(vout, nominal)):
+            notes.append("the current is not trusted")
             current = 1000.0
         currents.append(current)
-        report.info(summary)
+        report.info(summary(line, ["file"], [f"input {current:.4g} uA", f"vout {vout.mean:.6g} V"], notes))
     report.figure("input_ua", max(currents))
 
 
@@ -289,24 +419,18 @@ def bias_start(manifest, report):
     for line in manifest.lines:
         ramp_end = line.value("t_end")
         expected = line.value("expected")
-        record = line.record("file", "time")
-        current = record.column("i(vamp)")
-        end = record.x[-1]
-        if end - 2 * MICRO < ramp_end:
-            raise MeasError(f"{record.path}: record ends less than 2 us after t_end")
-        final = mean(record, current, end - 2 * MICRO, end, "last 2 us")
-        note = None
-        if not within(final, expected, 0.5):
-            note = f"final current {final:.4g} A is not within 50% of the expected {expected:.4g} A"
+        trace = Trace(line, "i(vamp)")
+        final = trace.level(ramp_end, "t_end", trace.end - HOLD, trace.end, "current in the last 2 us")
+        notes = []
+        if not within(final.mean, expected, 0.5):
+            notes.append(f"final current {final.mean:.4g} A is not within 50% of the expected {expected:.4g} A")
+            settling = FAILED_SETTLING_US
+        elif trouble(notes, final.ripple_problem(expected, "A")):
             settling = FAILED_SETTLING_US
         else:
-            settled = settle_time(record, current, ramp_end, end, final, 0.05 * abs(final), 2 * MICRO, "t_end..end")
-            if settled is None:
-                note = "current leaves 5% of its final value in the last 2 us"
-                settling = FAILED_SETTLING_US
-            else:
-                settling = (settled - ramp_end) / MICRO
+            settling = trace.settle(ramp_end, trace.end, final, 0.05, HOLD, notes, unit="A")
         settlings.append(settling)
-        summary = f"condition {line.label('t_end', 'file')}: final {final:.4g} A, settling {settling:.4g} us"
-        report.info("; ".join([summary] + ([note] if note else [])))
+        values = [f"final {final.mean:.4g} A", f"settling {settling:.4g} us"]
+        report.info(summary(line, ["t_end", "file"], values, notes))
     report.figure("settling_us", max(settlings))
+

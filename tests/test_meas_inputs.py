@@ -8,9 +8,11 @@ import pytest
 from test_meas_frequency import loop_case, poles, psrr_case, sweep
 from test_meas_records import fails, figures, time_axis
 from test_meas_transient import (
+    BIAS_END,
     DC_PLATEAUS,
     END,
     STARTUP_END,
+    STEP,
     bias_case,
     bias_wave,
     dc_case,
@@ -29,10 +31,10 @@ VALID = {
     "dc": lambda directory: dc_case(directory, DC_PLATEAUS),
     "loop": lambda directory: loop_case(directory, [poles(sweep(), 1000, 1e3, 1e6)], sweep()),
     "psrr": lambda directory: psrr_case(directory, [("both", 52.0, 10.0, 1.2)]),
-    "load_step": lambda directory: load_step_case(directory, [load_step_wave(time_axis(END))]),
+    "load_step": lambda directory: load_step_case(directory, [load_step_wave(time_axis(END, STEP))]),
     "startup": lambda directory: startup_case(directory, startup_waves(time_axis(STARTUP_END, step=100e-9))),
     "quiescent": lambda directory: quiescent_case(directory, [50e-6]),
-    "bias_start": lambda directory: bias_case(directory, [bias_wave(time_axis(40e-6))]),
+    "bias_start": lambda directory: bias_case(directory, [bias_wave(time_axis(BIAS_END, step=20e-9))]),
 }
 
 # a numeric key of the first line and a column of its first file
@@ -136,6 +138,21 @@ def test_broken_input_fails(tmp_path, bench, mutation):
     VALID[bench](tmp_path)
     MUTATIONS[mutation](tmp_path, bench)
     fails(bench, tmp_path)
+
+
+# keys that every line of a bench with final values carries
+TIMING_KEYS = {
+    "load_step": ["tau", "kind", "t_on"],
+    "startup": ["tau", "kind"],
+    "bias_start": ["tau"],
+}
+
+
+@pytest.mark.parametrize("bench, key", [(bench, key) for bench, keys in TIMING_KEYS.items() for key in keys])
+def test_timing_keys_are_needed(tmp_path, bench, key):
+    VALID[bench](tmp_path)
+    rewrite_first_line(tmp_path, bench, lambda fields: fields.pop(key))
+    assert key in fails(bench, tmp_path)
 
 
 # Command line

@@ -13,7 +13,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas.cli import main  # noqa: E402
-from meas.records import Manifest, MeasError, mean, read_record, settle_time  # noqa: E402
+from meas.records import Level, Manifest, MeasError, check_outlasts, mean, read_record, settle_time  # noqa: E402
 
 FIGURE = re.compile(r"(\S+) = (\S+)")
 
@@ -214,3 +214,38 @@ def test_settle_time_interpolates_the_last_exit(tmp_path):
     assert settle_time(record, column, 10e-6, 20e-6, 1.0, 0.01, 2e-6, "w") == 10e-6
     assert settle_time(record, column, 0, 20e-6, 0.5, 0.01, 0, "w") is None
     assert settle_time(record, column, 0, 20e-6, 1.0, 0.01, 16e-6, "w") is None
+
+
+@pytest.mark.parametrize("slope", [2e3, -2e3])
+def test_level_of_a_ramp(tmp_path, slope):
+    # over a 4 us window a ramp spreads by slope x 4 us, and its second half sits slope x 2 us above the first
+    time = time_axis(10e-6)
+    write_record(tmp_path / "r.txt", "time", time, {"v(vout)": 1.2 + slope * time})
+    record = read_record(str(tmp_path / "r.txt"), "time")
+    level = Level(record, record.column("v(vout)"), 5e-6, 9e-6, "ramp")
+    assert level.mean == pytest.approx(1.2 + slope * 7e-6, rel=1e-9)
+    assert level.spread == pytest.approx(abs(slope) * 4e-6, rel=1e-6)
+    assert level.drift == pytest.approx(slope * 2e-6, rel=1e-6)
+    assert level.flatness_problems(0.1) == []
+    problems = level.flatness_problems(0.03)
+    assert len(problems) == 2 and "spreads by 0.008" in problems[0] and "drifts by" in problems[1]
+    assert len(level.flatness_problems(0.07)) == 1
+
+
+def test_level_ripple_against_nominal(tmp_path):
+    time = time_axis(10e-6)
+    write_record(tmp_path / "r.txt", "time", time, {"v(vout)": 1.2 + 0.006 * np.sin(2 * np.pi * time / 1e-6)})
+    record = read_record(str(tmp_path / "r.txt"), "time")
+    level = Level(record, record.column("v(vout)"), 2e-6, 8e-6, "sine")
+    assert level.mean == pytest.approx(1.2, abs=1e-7)
+    assert level.spread == pytest.approx(0.012, rel=1e-6)
+    assert level.ripple_problem(1.8) is None
+    assert "ripples by 0.012 V" in level.ripple_problem(1.19)
+
+
+def test_window_must_outlast_the_filter(tmp_path):
+    (tmp_path / "x.manifest").write_text("tau=15e-6\n")
+    line = Manifest(str(tmp_path), "x").lines[0]
+    check_outlasts(line, 15e-6, 10e-6, "t_rise", 85e-6, "loaded window")
+    with pytest.raises(MeasError, match="74.9 us after t_rise, less than 5 tau"):
+        check_outlasts(line, 15e-6, 10e-6, "t_rise", 84.9e-6, "loaded window")

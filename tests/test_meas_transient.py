@@ -10,12 +10,13 @@ US = 1e-6
 
 # Regulate
 
-def regulate_case(directory, levels, nominal=1.2):
+def regulate_case(directory, levels, nominal=1.2, ripple=0.0):
     lines = []
     for index, level in enumerate(levels):
         time = time_axis(100 * US, step=50e-9)
         # dead before t0 and off by 20% after t1, so a wrong window shows
         vout = np.where(time < 40 * US, 0.0, np.where(time > 90 * US, nominal * 1.2, level))
+        vout = vout + 0.5 * ripple * nominal * np.sin(2 * np.pi * 100e3 * time)
         write_record(directory / f"reg{index}.txt", "time", time, {"v(vout)": vout})
         lines.append({"file": f"reg{index}.txt", "nominal": nominal, "t0": 50e-6, "t1": 80e-6})
     write_manifest(directory, "regulate", lines)
@@ -37,6 +38,13 @@ def test_regulate_keeps_worst_sign(tmp_path, levels):
     assert figures("regulate", tmp_path)["error_pct"] == pytest.approx(-2.0, rel=1e-4)
 
 
+@pytest.mark.parametrize("share, error", [(0.08, 100), (0.012, 100), (0.008, 2.0)])
+def test_regulate_ripple(tmp_path, share, error):
+    # an output swinging by share of nominal peak to peak at 100 kHz averages to its level
+    regulate_case(tmp_path, [1.2 * 1.02], ripple=share)
+    assert figures("regulate", tmp_path)["error_pct"] == pytest.approx(error, rel=1e-4)
+
+
 # DC
 
 DC_PLATEAUS = [
@@ -52,7 +60,7 @@ DC_PLATEAUS = [
 ]
 
 
-def dc_case(directory, plateaus, nominal=1.2):
+def dc_case(directory, plateaus, nominal=1.2, ripple=None):
     # one record holds every plateau, 10 us each, with a 5 us settling gap in front
     time = time_axis(15 * US * len(plateaus), step=50e-9)
     vout = np.zeros_like(time)
@@ -64,6 +72,8 @@ def dc_case(directory, plateaus, nominal=1.2):
         inside = (time >= start) & (time <= start + 15 * US)
         settling = inside & (time < start + 5 * US)
         vout[inside] = level
+        if ripple and index in ripple:
+            vout[inside] += 0.5 * ripple[index] * nominal * np.sin(2 * np.pi * time[inside] / US)
         vout[settling] = level + 0.3
         gate[inside] = vin - 1.0 - 100 * load
         source[inside] = vin
@@ -118,6 +128,29 @@ def test_dc_off_nominal_values_fail_the_relative_figures(tmp_path):
     assert found["ref_step_error_pct"] == 100
 
 
+@pytest.mark.parametrize("share", [0.012, 0.008])
+def test_dc_ripple_on_the_loaded_plateau(tmp_path, share):
+    # the plateau at 2.5 V and 1 mA serves accuracy, load and line regulation, not the reference step
+    dc_case(tmp_path, DC_PLATEAUS, ripple={1: share})
+    found = figures("dc", tmp_path)
+    if share > 0.01:
+        assert found["error_pct"] == 100
+        assert found["load_regulation_pct"] == 100
+        assert found["line_regulation_mv_per_v"] == 1000
+    else:
+        assert found["error_pct"] == pytest.approx((1.1865 - 1.2) / 1.2 * 100, rel=1e-4)
+        assert found["load_regulation_pct"] == pytest.approx(-0.5, rel=1e-4)
+        assert found["line_regulation_mv_per_v"] == pytest.approx(-3.0, rel=1e-4)
+    assert found["ref_step_error_pct"] == pytest.approx(5.0, rel=1e-4)
+
+
+def test_dc_ripple_on_the_reference_step(tmp_path):
+    dc_case(tmp_path, DC_PLATEAUS, ripple={6: 0.012})
+    found = figures("dc", tmp_path)
+    assert found["ref_step_error_pct"] == 100
+    assert found["error_pct"] == pytest.approx((1.1865 - 1.2) / 1.2 * 100, rel=1e-4)
+
+
 @pytest.mark.parametrize(
     "plateaus",
     [
@@ -135,90 +168,151 @@ def test_dc_incomplete_sets_fail(tmp_path, plateaus):
 
 # Load step
 
-RISE, FALL, REFERENCE, END = 10e-6, 30e-6, 45e-6, 60e-6
+TAU = 15e-6
+RISE, FALL, REFERENCE, END = 80e-6, 160e-6, 240e-6, 320e-6
+PULSE, PULSE_END = 80e-6, 160e-6
+STEP = 10e-9
 
 
-def load_step_wave(time, nominal=1.2, dip=0.08, loaded=None, kick=0.05, ring_dip=0.01, rebound=0.25):
+def load_step_wave(time, nominal=1.2, dip=0.08, loaded=None, kick=0.05, ring_dip=0.01, rebound=0.25, step_rebound=None):
     # the ring-down pulse gives a damped cosine whose second extreme is rebound times the first
     loaded = nominal - 0.01 if loaded is None else loaded
     vout = np.full_like(time, nominal)
     heavy = (time > RISE) & (time <= FALL)
-    vout[heavy] = loaded - dip * np.exp(-(time[heavy] - RISE) / (2 * US))
+    elapsed = time[heavy] - RISE
+    if step_rebound is None:
+        vout[heavy] = loaded - dip * np.exp(-elapsed / (2 * US))
+    else:
+        vout[heavy] = loaded - dip * damped_cosine(elapsed, step_rebound)
     light = (time > FALL) & (time <= REFERENCE)
     vout[light] = nominal + kick * np.exp(-(time[light] - FALL) / US)
     ringing = time > REFERENCE
-    elapsed = time[ringing] - REFERENCE
-    decay = -math.log(rebound) / (0.5 * US) if rebound > 0 else 1e9
-    vout[ringing] = nominal - ring_dip * np.exp(-decay * elapsed) * np.cos(2 * np.pi * elapsed / US)
+    vout[ringing] = nominal - ring_dip * damped_cosine(time[ringing] - REFERENCE, rebound)
     return vout
 
 
-def ring_down_pct(rebound, first=10e-9):
-    # extremes of -exp(-a t) cos(w t): the dip at the first sample after the pulse, the rebound
+def damped_cosine(elapsed, rebound):
+    decay = -math.log(rebound) / (0.5 * US) if rebound > 0 else 1e9
+    return np.exp(-decay * elapsed) * np.cos(2 * np.pi * elapsed / US)
+
+
+def damped_extremes(rebound, first=STEP):
+    # extremes of -exp(-a t) cos(w t): the dip at the first sample after the edge, the rebound
     # where tan(w t) = -a / w
     decay, omega = -math.log(rebound) / (0.5 * US), 2 * np.pi / US
     peak_time = (np.pi - math.atan(decay / omega)) / omega
     peak = -math.exp(-decay * peak_time) * math.cos(omega * peak_time)
     dip = math.exp(-decay * first) * math.cos(omega * first)
+    return peak, dip
+
+
+def ring_down_pct(rebound):
+    peak, dip = damped_extremes(rebound)
     return peak / dip * 100
 
 
-def load_step_case(directory, waves, nominal=1.2):
+def pulse_wave(time, nominal=1.2, low=0.93, high=1.04):
+    # a dip 0.2 us after the pulse's start and a slower bump at 1.5 us, both centred on samples
+    elapsed = time - PULSE
+    dip = (1 - low) * np.exp(-((elapsed - 0.2 * US) / (0.1 * US)) ** 2)
+    bump = (high - 1) * np.exp(-((elapsed - 1.5 * US) / (0.3 * US)) ** 2)
+    return nominal * (1 - dip + bump)
+
+
+def load_step_case(directory, waves, pulses=None, nominal=1.2, tau=TAU, edges=None):
     lines = []
+    rise, fall, reference = edges or (RISE, FALL, REFERENCE)
     for index, vout in enumerate(waves):
-        write_record(directory / f"step{index}.txt", "time", time_axis(END), {"v(vout)": vout})
-        lines.append({"file": f"step{index}.txt", "nominal": nominal, "vin": 2.5 + index,
-                      "t_rise": RISE, "t_fall": FALL, "t_ring": REFERENCE})
+        write_record(directory / f"step{index}.txt", "time", time_axis(END, STEP), {"v(vout)": vout})
+        lines.append({"file": f"step{index}.txt", "nominal": nominal, "vin": 2.5 + index, "kind": "step",
+                      "tau": tau, "t_on": 0, "t_rise": rise, "t_fall": fall, "t_ring": reference})
+    if pulses is None:
+        pulses = [pulse_wave(time_axis(PULSE_END, STEP), nominal)]
+    for index, vout in enumerate(pulses):
+        write_record(directory / f"pulse{index}.txt", "time", time_axis(PULSE_END, STEP), {"v(vout)": vout})
+        lines.append({"file": f"pulse{index}.txt", "nominal": nominal, "vin": 2.5 + index, "kind": "pulse",
+                      "tau": tau, "t_on": 0, "t_pulse": PULSE})
     write_manifest(directory, "load_step", lines)
 
 
 def test_load_step_figures(tmp_path):
-    load_step_case(tmp_path, [load_step_wave(time_axis(END))])
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP))])
     found = figures("load_step", tmp_path)
     assert found["undershoot_mv"] == pytest.approx(90, rel=1e-2)
     assert found["settling_us"] == pytest.approx(2 * math.log(0.08 / (0.01 * 1.19)), rel=1e-2)
     assert found["overshoot_mv"] == pytest.approx(50, rel=1e-2)
     assert found["ringdown_overshoot_pct"] == pytest.approx(ring_down_pct(0.25), rel=1e-2)
     assert 25 < ring_down_pct(0.25) < 30
+    assert found["release_peak_pct"] == pytest.approx((1.2 + 0.05 * math.exp(-STEP / US)) / 1.2 * 100, rel=1e-5)
+    # the exponential recovery never passes its final value
+    assert found["step_ringing_pct"] == pytest.approx(0, abs=0.01)
+    assert found["pulse_dip_pct"] == pytest.approx(93, rel=1e-5)
+    assert found["pulse_peak_pct"] == pytest.approx(104, rel=1e-5)
+
+
+@pytest.mark.parametrize("rebound", [0.1, 0.3])
+def test_load_step_ringing_share(tmp_path, rebound):
+    # the dip counts from the level before the step, 10 mV above the loaded one
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP), step_rebound=rebound)])
+    peak, dip = damped_extremes(rebound)
+    expected = 0.08 * peak / (0.01 + 0.08 * dip) * 100
+    assert figures("load_step", tmp_path)["step_ringing_pct"] == pytest.approx(expected, rel=1e-3)
 
 
 def test_load_step_windows(tmp_path):
     # a dead start, a spike before the pulse and a glitch before the reference step lie outside every window
-    time = time_axis(END)
+    time = time_axis(END, STEP)
     vout = load_step_wave(time)
     vout[time < 4e-6] = 0.0
-    vout[np.abs(time - 6e-6) < 0.1e-6] = 1.4
-    vout[np.abs(time - 40e-6) < 0.1e-6] = 1.05
+    vout[np.abs(time - 60e-6) < 0.1e-6] = 1.4
+    vout[np.abs(time - 200e-6) < 0.1e-6] = 1.05
     load_step_case(tmp_path, [vout])
     found = figures("load_step", tmp_path)
     assert found["undershoot_mv"] == pytest.approx(90, rel=1e-2)
     assert found["overshoot_mv"] == pytest.approx(50, rel=1e-2)
+    assert found["release_peak_pct"] == pytest.approx(104.1, rel=1e-3)
 
 
 def test_load_step_settled_from_the_start(tmp_path):
-    load_step_case(tmp_path, [load_step_wave(time_axis(END), dip=0.005)])
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP), dip=0.005)])
     assert figures("load_step", tmp_path)["settling_us"] == 0
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_load_step_takes_worst_line(tmp_path, order):
-    time = time_axis(END)
-    waves = [load_step_wave(time), load_step_wave(time, dip=0.12, kick=0.02, rebound=0.1)]
-    load_step_case(tmp_path, waves[::order])
+    time = time_axis(END, STEP)
+    waves = [load_step_wave(time), load_step_wave(time, dip=0.12, kick=0.02, rebound=0.1, step_rebound=0.2)]
+    pulse_time = time_axis(PULSE_END, STEP)
+    pulses = [pulse_wave(pulse_time, low=0.93, high=1.02), pulse_wave(pulse_time, low=0.96, high=1.07)]
+    load_step_case(tmp_path, waves[::order], pulses[::order])
     found = figures("load_step", tmp_path)
-    assert found["undershoot_mv"] == pytest.approx(130, rel=1e-2)
-    assert found["settling_us"] == pytest.approx(2 * math.log(0.12 / (0.01 * 1.19)), rel=1e-2)
+    peak, dip = damped_extremes(0.2)
+    assert found["undershoot_mv"] == pytest.approx(10 + 120 * dip, rel=1e-3)
     assert found["overshoot_mv"] == pytest.approx(50, rel=1e-2)
     assert found["ringdown_overshoot_pct"] == pytest.approx(ring_down_pct(0.25), rel=1e-2)
+    assert found["release_peak_pct"] == pytest.approx(104.1, rel=1e-3)
+    assert found["step_ringing_pct"] == pytest.approx(0.12 * peak / (0.01 + 0.12 * dip) * 100, rel=1e-3)
+    assert found["pulse_dip_pct"] == pytest.approx(93, rel=1e-5)
+    assert found["pulse_peak_pct"] == pytest.approx(107, rel=1e-5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_load_step_takes_slowest_settling(tmp_path, order):
+    time = time_axis(END, STEP)
+    load_step_case(tmp_path, [load_step_wave(time), load_step_wave(time, dip=0.12)][::order])
+    assert figures("load_step", tmp_path)["settling_us"] == pytest.approx(2 * math.log(0.12 / (0.01 * 1.19)), rel=1e-2)
 
 
 def test_load_step_loaded_level_off_nominal(tmp_path):
-    load_step_case(tmp_path, [load_step_wave(time_axis(END), loaded=1.1, dip=0.001)])
-    assert figures("load_step", tmp_path)["settling_us"] == 1000
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP), loaded=1.1, dip=0.001)])
+    found = figures("load_step", tmp_path)
+    assert found["settling_us"] == 1000
+    assert found["release_peak_pct"] == 1000
+    assert found["step_ringing_pct"] == 1000
 
 
 def test_load_step_never_settles(tmp_path):
-    time = time_axis(END)
+    time = time_axis(END, STEP)
     vout = load_step_wave(time)
     heavy = (time > RISE) & (time <= FALL)
     vout[heavy] = 1.19 + 0.03 * np.sin(2 * np.pi * time[heavy] / US)
@@ -226,13 +320,79 @@ def test_load_step_never_settles(tmp_path):
     assert figures("load_step", tmp_path)["settling_us"] == 1000
 
 
+@pytest.mark.parametrize("amplitude, check", [(0.008, "ripples by"), (0.004, "spreads by")])
+def test_load_step_oscillation_inside_the_band(tmp_path, amplitude, check):
+    # a sine on the loaded value that never leaves the 1% band is still no final value
+    time = time_axis(END, STEP)
+    vout = load_step_wave(time)
+    heavy = (time > RISE) & (time <= FALL)
+    vout[heavy] += amplitude * 1.19 * np.sin(2 * np.pi * (time[heavy] - RISE) / (3 * US))
+    load_step_case(tmp_path, [vout])
+    _, output, _ = run_meas("load_step", tmp_path)
+    assert figures("load_step", tmp_path)["settling_us"] == 1000
+    assert f"vout before t_fall {check}" in output
+
+
+@pytest.mark.parametrize(
+    "slope, notes",
+    [(0.4e3, []), (0.8e3, ["spreads by 0.0016 V"]), (1.5e3, ["spreads by 0.003 V", "drifts by -0.0015 V"])],
+)
+def test_load_step_slow_tail(tmp_path, slope, notes):
+    # a ramp over the last 10 us before the falling edge: the loaded window spreads by twice its drift
+    time = time_axis(END, STEP)
+    vout = load_step_wave(time)
+    tail = (time > FALL - 10 * US) & (time <= FALL)
+    vout[tail] -= slope * (time[tail] - (FALL - 10 * US))
+    load_step_case(tmp_path, [vout])
+    _, output, _ = run_meas("load_step", tmp_path)
+    settling = figures("load_step", tmp_path)["settling_us"]
+    for check in ("spreads by", "drifts by"):
+        expected = [note for note in notes if note.startswith(check)]
+        assert (f"vout before t_fall {check}" in output) == bool(expected)
+        if expected:
+            assert f"vout before t_fall {expected[0]}" in output
+    assert (settling == 1000) == bool(notes)
+    if not notes:
+        assert 2 < settling < 4
+
+
+@pytest.mark.parametrize("share, rippled", [(0.012, True), (0.008, False)])
+def test_load_step_ripple_before_the_step(tmp_path, share, rippled):
+    # 1.2% peak to peak before the step is no level to read an undershoot from, 0.8% is
+    time = time_axis(END, STEP)
+    vout = load_step_wave(time)
+    early = time <= RISE
+    vout[early] += 0.5 * share * 1.2 * np.sin(2 * np.pi * time[early] / US)
+    load_step_case(tmp_path, [vout])
+    found = figures("load_step", tmp_path)
+    if rippled:
+        assert found["undershoot_mv"] == 1000
+        assert found["step_ringing_pct"] == 1000
+    else:
+        assert found["undershoot_mv"] == pytest.approx(90, rel=1e-2)
+        assert found["step_ringing_pct"] == pytest.approx(0, abs=0.01)
+    assert found["release_peak_pct"] == pytest.approx(104.1, rel=1e-3)
+
+
+@pytest.mark.parametrize("share, rippled", [(0.012, True), (0.008, False)])
+def test_load_step_pulse_ripple_before(tmp_path, share, rippled):
+    time = time_axis(PULSE_END, STEP)
+    vout = pulse_wave(time)
+    early = time <= PULSE
+    vout[early] += 0.5 * share * 1.2 * np.sin(2 * np.pi * time[early] / US)
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP))], [vout])
+    found = figures("load_step", tmp_path)
+    assert found["pulse_dip_pct"] == (0 if rippled else pytest.approx(93, rel=1e-5))
+    assert found["pulse_peak_pct"] == (1000 if rippled else pytest.approx(104, rel=1e-5))
+
+
 def test_load_step_ring_down_too_small(tmp_path):
-    load_step_case(tmp_path, [load_step_wave(time_axis(END), ring_dip=0.0005)])
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP), ring_dip=0.0005)])
     assert figures("load_step", tmp_path)["ringdown_overshoot_pct"] == 100
 
 
 def test_load_step_ring_down_without_rebound(tmp_path):
-    time = time_axis(END)
+    time = time_axis(END, STEP)
     vout = load_step_wave(time)
     ringing = time > REFERENCE
     vout[ringing] = 1.2 - 0.01 * np.exp(-(time[ringing] - REFERENCE) / US)
@@ -241,19 +401,71 @@ def test_load_step_ring_down_without_rebound(tmp_path):
 
 
 def test_load_step_flat_zero(tmp_path):
-    load_step_case(tmp_path, [np.zeros_like(time_axis(END))])
+    load_step_case(tmp_path, [np.zeros_like(time_axis(END, STEP))], [np.zeros_like(time_axis(PULSE_END, STEP))])
     found = figures("load_step", tmp_path)
     assert found["settling_us"] == 1000
     assert found["undershoot_mv"] == 1000
     assert found["overshoot_mv"] == 1000
     assert found["ringdown_overshoot_pct"] == 100
+    assert found["release_peak_pct"] == 1000
+    assert found["step_ringing_pct"] == 1000
+    assert found["pulse_dip_pct"] == 0
+    assert found["pulse_peak_pct"] == 1000
+
+
+def test_load_step_dead_after_the_release(tmp_path):
+    # the output dies at the falling edge: its peak comes before the edge and must not pass
+    time = time_axis(END, STEP)
+    vout = np.where(time > FALL, 0.0, load_step_wave(time))
+    load_step_case(tmp_path, [vout])
+    found = figures("load_step", tmp_path)
+    assert found["release_peak_pct"] == 1000
+    assert found["undershoot_mv"] == pytest.approx(90, rel=1e-2)
+
+
+@pytest.mark.parametrize("dead", ["before", "after"])
+def test_load_step_pulse_on_a_dead_output(tmp_path, dead):
+    time = time_axis(PULSE_END, STEP)
+    vout = pulse_wave(time)
+    vout[(time < PULSE) if dead == "before" else (time > PULSE + 5 * US)] = 0.0
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP))], [vout])
+    found = figures("load_step", tmp_path)
+    assert found["pulse_dip_pct"] == 0
+    assert found["pulse_peak_pct"] == 1000
 
 
 def test_load_step_needs_ordered_edges(tmp_path):
-    load_step_case(tmp_path, [load_step_wave(time_axis(END))])
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP))])
     text = (tmp_path / "load_step.manifest").read_text()
-    (tmp_path / "load_step.manifest").write_text(text.replace("t_fall=3e-05", "t_fall=5e-06"))
+    (tmp_path / "load_step.manifest").write_text(text.replace("t_fall=0.00016", "t_fall=5e-06"))
     fails("load_step", tmp_path)
+
+
+@pytest.mark.parametrize("kind", ["step", "pulse"])
+def test_load_step_needs_both_kinds(tmp_path, kind):
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP))])
+    path = tmp_path / "load_step.manifest"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if f"kind={kind}" not in line))
+    fails("load_step", tmp_path)
+
+
+def test_load_step_record_outlasts_the_filter(tmp_path):
+    # windows start 78 us after their edges: enough for tau = 15 us, not for 16 us
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP))], tau=15.5e-6)
+    assert figures("load_step", tmp_path)
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP))], tau=16e-6)
+    assert "less than 5 tau" in fails("load_step", tmp_path)
+
+
+def test_load_step_loaded_window_too_early(tmp_path):
+    # the loaded level 74 us after the rising edge
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP))], edges=(RISE + 4 * US, FALL, REFERENCE))
+    assert "t_rise, less than 5 tau" in fails("load_step", tmp_path)
+
+
+def test_load_step_tau_below_the_bound(tmp_path):
+    load_step_case(tmp_path, [load_step_wave(time_axis(END, STEP))], tau=10e-6)
+    assert "bound of the slowest internal filter" in fails("load_step", tmp_path)
 
 
 # Start-up
@@ -275,11 +487,11 @@ def rise_wave(time, start, tau, final=1.2, before=0.0):
     return np.where(time < start, before, final * (1 - np.exp(-(time - start) / tau)))
 
 
-def startup_case(directory, waves, nominal=1.2):
+def startup_case(directory, waves, nominal=1.2, tau=TAU):
     lines = []
     for index, (kind, vout) in enumerate(waves):
         write_record(directory / f"start{index}.txt", "time", time_axis(STARTUP_END, step=100e-9), {"v(vout)": vout})
-        lines.append({"file": f"start{index}.txt", "nominal": nominal, "kind": kind,
+        lines.append({"file": f"start{index}.txt", "nominal": nominal, "kind": kind, "tau": tau,
                       "t0": 10e-6, "t_short": 100e-6})
     write_manifest(directory, "startup", lines)
 
@@ -326,8 +538,63 @@ def test_startup_flat_zero(tmp_path):
     startup_case(tmp_path, [(kind, np.zeros_like(time)) for kind in ("ramp", "held", "short")])
     found = figures("startup", tmp_path)
     assert found["settling_us"] == 1000
+    assert found["peak_pct"] == 1000
     assert found["held_settling_us"] == 1000
     assert found["short_recovery_us"] == 1000
+
+
+def test_startup_peak_of_an_output_that_falls_back(tmp_path):
+    # up to 105% and then back to zero: the peak passes only on a live output
+    time = time_axis(STARTUP_END, step=100e-9)
+    wave = np.where(time > 60 * US, 0.0, ramp_wave(time, peak=1.26))
+    startup_case(tmp_path, [("ramp", wave)] + startup_waves(time)[1:])
+    found = figures("startup", tmp_path)
+    assert found["peak_pct"] == 1000
+    assert found["settling_us"] == 1000
+
+
+@pytest.mark.parametrize("kind", ["ramp", "held", "short"])
+@pytest.mark.parametrize("amplitude, check", [(0.008, "ripples by"), (0.004, "spreads by")])
+def test_startup_oscillation_inside_the_band(tmp_path, kind, amplitude, check):
+    # a sine of 0.8% and one of 0.8% peak to peak ride on the final value inside the 1% band
+    time = time_axis(STARTUP_END, step=100e-9)
+    waves = startup_waves(time)
+    for index, (name, vout) in enumerate(waves):
+        if name == kind:
+            moving = time > 120 * US
+            vout = vout.copy()
+            vout[moving] += amplitude * 1.2 * np.sin(2 * np.pi * time[moving] / (3 * US))
+            waves[index] = (name, vout)
+    startup_case(tmp_path, waves)
+    _, output, _ = run_meas("startup", tmp_path)
+    figure = {"ramp": "settling_us", "held": "held_settling_us", "short": "short_recovery_us"}[kind]
+    found = figures("startup", tmp_path)
+    assert found[figure] == 1000
+    assert f"vout in the last 5 us {check}" in output
+    for other in {"settling_us", "held_settling_us", "short_recovery_us"} - {figure}:
+        assert found[other] < 100
+
+
+@pytest.mark.parametrize("share, settled", [(0.0008, True), (0.0012, False)])
+def test_startup_spread_against_a_tenth_of_the_band(tmp_path, share, settled):
+    # a tenth of the 1% band is 1.2 mV; the sine spans share of 1.2 V peak to peak
+    time = time_axis(STARTUP_END, step=100e-9)
+    waves = startup_waves(time)
+    ripple = np.where(time > 120 * US, 0.5 * share * 1.2 * np.sin(2 * np.pi * time / (2 * US)), 0.0)
+    waves[1] = ("held", waves[1][1] + ripple)
+    startup_case(tmp_path, waves)
+    held = figures("startup", tmp_path)["held_settling_us"]
+    assert held == (pytest.approx(3 * math.log(100), rel=1e-2) if settled else 1000)
+
+
+@pytest.mark.parametrize("tau, passes", [(19e-6, True), (19.5e-6, False)])
+def test_startup_record_outlasts_the_filter(tmp_path, tau, passes):
+    # the short's final window starts 95 us after its release
+    startup_case(tmp_path, startup_waves(time_axis(STARTUP_END, step=100e-9)), tau=tau)
+    if passes:
+        assert figures("startup", tmp_path)
+    else:
+        assert "after t_short, less than 5 tau" in fails("startup", tmp_path)
 
 
 def test_startup_never_enters_the_band(tmp_path):
@@ -352,14 +619,14 @@ def test_startup_needs_every_kind(tmp_path, missing):
 
 # Quiescent
 
-def quiescent_case(directory, currents, vout=1.2):
+def quiescent_case(directory, currents, vout=1.2, ripple=0.0):
     lines = []
     for index, current in enumerate(currents):
         time = time_axis(100 * US, step=100e-9)
         # the start-up surge before t0 must not count
         supply = np.where(time < 40 * US, -2e-3, -current)
-        write_record(directory / f"iq{index}.txt", "time", time,
-                     {"i(vsupply)": supply, "v(vout)": np.full_like(time, vout)})
+        output = vout + 0.5 * ripple * 1.2 * np.sin(2 * np.pi * time / (2 * US))
+        write_record(directory / f"iq{index}.txt", "time", time, {"i(vsupply)": supply, "v(vout)": output})
         lines.append({"file": f"iq{index}.txt", "t0": 50e-6, "t1": 100e-6, "nominal": 1.2})
     write_manifest(directory, "quiescent", lines)
 
@@ -385,47 +652,78 @@ def test_quiescent_dead_output(tmp_path):
     assert figures("quiescent", tmp_path)["input_ua"] == 1000
 
 
+@pytest.mark.parametrize("share, current", [(0.012, 1000), (0.008, 50)])
+def test_quiescent_ripple(tmp_path, share, current):
+    quiescent_case(tmp_path, [50e-6], ripple=share)
+    assert figures("quiescent", tmp_path)["input_ua"] == pytest.approx(current, rel=1e-6)
+
+
 # Current reference start-up
 
-BIAS_END = 40e-6
+BIAS_END = 100e-6
 
 
 def bias_wave(time, ramp_end=10e-6, final=2e-6, tau=US):
     return np.where(time < ramp_end, 0.3 * final, final * (1 - 0.7 * np.exp(-(time - ramp_end) / tau)))
 
 
-def bias_case(directory, waves):
+def bias_case(directory, waves, tau=TAU):
     lines = []
     for index, current in enumerate(waves):
-        write_record(directory / f"bias{index}.txt", "time", time_axis(BIAS_END), {"i(vamp)": current})
-        lines.append({"file": f"bias{index}.txt", "t_end": 10e-6, "expected": 2e-6})
+        write_record(directory / f"bias{index}.txt", "time", time_axis(BIAS_END, step=20e-9), {"i(vamp)": current})
+        lines.append({"file": f"bias{index}.txt", "t_end": 10e-6, "expected": 2e-6, "tau": tau})
     write_manifest(directory, "bias_start", lines)
 
 
 def test_bias_start_settling(tmp_path):
-    bias_case(tmp_path, [bias_wave(time_axis(BIAS_END))])
+    bias_case(tmp_path, [bias_wave(time_axis(BIAS_END, step=20e-9))])
     assert figures("bias_start", tmp_path)["settling_us"] == pytest.approx(math.log(14), rel=1e-2)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_bias_start_takes_worst_line(tmp_path, order):
-    time = time_axis(BIAS_END)
+    time = time_axis(BIAS_END, step=20e-9)
     bias_case(tmp_path, [bias_wave(time), bias_wave(time, tau=2 * US, final=1.5e-6)][::order])
     assert figures("bias_start", tmp_path)["settling_us"] == pytest.approx(2 * math.log(14), rel=1e-2)
 
 
 def test_bias_start_flat_zero(tmp_path):
-    bias_case(tmp_path, [np.zeros_like(time_axis(BIAS_END))])
+    bias_case(tmp_path, [np.zeros_like(time_axis(BIAS_END, step=20e-9))])
     assert figures("bias_start", tmp_path)["settling_us"] == 1000
 
 
 def test_bias_start_never_enters_the_band(tmp_path):
-    time = time_axis(BIAS_END)
+    time = time_axis(BIAS_END, step=20e-9)
     # ends on a zero crossing, inside the band
     bias_case(tmp_path, [2e-6 * (1 + 0.2 * np.sin(2 * np.pi * time / (2 * US)))])
     assert figures("bias_start", tmp_path)["settling_us"] == 1000
 
 
 def test_bias_start_final_far_from_expected(tmp_path):
-    bias_case(tmp_path, [bias_wave(time_axis(BIAS_END), final=0.8e-6)])
+    bias_case(tmp_path, [bias_wave(time_axis(BIAS_END, step=20e-9), final=0.8e-6)])
     assert figures("bias_start", tmp_path)["settling_us"] == 1000
+
+
+@pytest.mark.parametrize("share, check", [(0.012, "ripples by"), (0.008, "spreads by"), (0.004, None)])
+def test_bias_start_final_current_must_be_flat(tmp_path, share, check):
+    # a tenth of the 5% band is 0.5% of the final current, the ripple bound 1% of the expected one
+    time = time_axis(BIAS_END, step=20e-9)
+    current = bias_wave(time) + np.where(time > 50 * US, 0.5 * share * 2e-6 * np.sin(2 * np.pi * time / (2 * US)), 0.0)
+    bias_case(tmp_path, [current])
+    _, output, _ = run_meas("bias_start", tmp_path)
+    settling = figures("bias_start", tmp_path)["settling_us"]
+    if check:
+        assert settling == 1000
+        assert f"current in the last 2 us {check}" in output
+    else:
+        assert settling == pytest.approx(math.log(14), rel=1e-2)
+
+
+@pytest.mark.parametrize("tau, passes", [(17.5e-6, True), (18e-6, False)])
+def test_bias_start_record_outlasts_the_filter(tmp_path, tau, passes):
+    # the final window starts 88 us after the ramp's end
+    bias_case(tmp_path, [bias_wave(time_axis(BIAS_END, step=20e-9))], tau=tau)
+    if passes:
+        assert figures("bias_start", tmp_path)
+    else:
+        assert "after t_end, less than 5 tau" in fails("bias_start", tmp_path)

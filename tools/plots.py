@@ -44,10 +44,10 @@ def startup(axes):
 
 def load_step(axes):
     for sel, label in RANGES.items():
-        line = lines("load_step", sel)[0]
+        line = next(line for line in lines("load_step", sel) if line.text("kind") == "step")
         record = line.record("file", "time")
         time = record.x * 1e6
-        keep = (time > 140) & (time < 230)
+        keep = (time > line.value("t_rise") * 1e6 - 10) & (time < line.value("t_ring") * 1e6)
         axes.plot(time[keep], record.column("v(vout)")[keep], label=f"{label}, {line.text('vin')} V")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VOUT (V)")
