@@ -89,17 +89,23 @@ Manifest keys by bench
    * - bias_start
      - ``file tau t_end expected``
      - ``i(vamp)``
+   * - line_transient, ``kind=brownout``
+     - ``file nominal kind vin load tau t_on t_drop t_return``
+     - ``v(vout)``
+   * - line_transient, ``kind=line_step``
+     - ``file nominal kind vin load tau t_on t_up t_down``
+     - ``v(vout)``
 
 The loop deck breaks the loop with ``vprobe x drain dc 0 ac {tv}`` and
 ``iprobe 0 x dc 0 ac {ti}``; ``file_v`` holds the run with ``tv=1 ti=0`` and
 ``file_i`` the run with ``tv=0 ti=1``, over the same frequencies.
 
-Load-step schedules
--------------------
+Load-step and input-transient schedules
+---------------------------------------
 
 Every regulator transient starts from all nodes at zero with a ramp of the
-input. A ``t_*`` key gives the start of an edge, and ``vin`` is the input of
-the run.
+input. A ``t_*`` key gives the start of an edge, and ``vin`` is the input at
+rest.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +121,16 @@ the run.
      - 10 pF
      - no load beyond the bleed, 1 mA for 100 ns from ``t_pulse`` (10 ns
        edges)
+   * - line_transient, ``kind=brownout``
+     - 100 pF
+     - input 5.0 V, 1.5 V from ``t_drop`` until ``t_return`` (1 us edges)
+   * - line_transient, ``kind=line_step``
+     - 100 pF
+     - input at the range's minimum, 5.0 V from ``t_up`` until ``t_down``
+       (1 us edges)
+
+The brown-out recovery is counted from ``t_return``, where the input starts
+back up. The line_transient lines carry ``load`` (0 or 1e-3 A), a current
+load whose 1 us edge follows the input ramp and ends at ``t_on``. In the
+brown-out this current pulls the output below ground (to about -0.7 V
+through the junctions on VOUT) until the input returns.

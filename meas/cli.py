@@ -15,6 +15,7 @@ BENCHES = {
     "startup": transient.startup,
     "quiescent": transient.quiescent,
     "bias_start": transient.bias_start,
+    "line_transient": transient.line_transient,
 }
 
 

@@ -434,3 +434,55 @@ def bias_start(manifest, report):
         report.info(summary(line, ["t_end", "file"], values, notes))
     report.figure("settling_us", max(settlings))
 
+
+# Input transients
+
+def brownout_figures(line):
+    trace = Trace(line, "v(vout)")
+    nominal = line.value("nominal")
+    on, drop, back = line.value("t_on"), line.value("t_drop"), line.value("t_return")
+    if not on <= drop < back:
+        raise MeasError(f"{line.where()}: expected t_on <= t_drop < t_return")
+    notes = []
+    before = trace.level(on, "t_on", drop - HOLD, drop, "vout before t_drop")
+    final = trace.level(back, "t_return", trace.end - FINAL_HOLD, trace.end, "vout in the last 5 us")
+    if trouble(notes, alive(before, nominal), alive(final, nominal)):
+        return {"brownout_peak_pct": FAILED_HIGH, "brownout_recovery_us": FAILED_SETTLING_US}, notes
+    return {
+        "brownout_peak_pct": trace.highest(back, trace.end, "t_return..end") / nominal * 100,
+        "brownout_recovery_us": trace.settle(back, trace.end, final, 0.01, FINAL_HOLD, notes),
+    }, notes
+
+
+def line_step_figures(line):
+    trace = Trace(line, "v(vout)")
+    nominal = line.value("nominal")
+    on, up, down = line.value("t_on"), line.value("t_up"), line.value("t_down")
+    if not on <= up < down:
+        raise MeasError(f"{line.where()}: expected t_on <= t_up < t_down")
+    notes = []
+    before = trace.level(on, "t_on", up - HOLD, up, "vout before t_up")
+    high = trace.level(up, "t_up", down - HOLD, down, "vout before t_down")
+    after = trace.level(down, "t_down", trace.end - HOLD, trace.end, "vout in the last 2 us")
+    if trouble(notes, alive(before, nominal), alive(high, nominal), alive(after, nominal)):
+        return {"line_step_dip_pct": FAILED_LOW, "line_step_peak_pct": FAILED_HIGH}, notes
+    return {
+        "line_step_dip_pct": trace.lowest(up, trace.end, "t_up..end") / nominal * 100,
+        "line_step_peak_pct": trace.highest(up, trace.end, "t_up..end") / nominal * 100,
+    }, notes
+
+
+def line_transient(manifest, report):
+    lines = kinds_of(manifest, "line_transient", ("brownout", "line_step"))
+    brownouts = gather(
+        report, lines["brownout"], brownout_figures, ["kind", "load"],
+        {"brownout_peak_pct": "%", "brownout_recovery_us": "us"},
+    )
+    steps = gather(
+        report, lines["line_step"], line_step_figures, ["kind", "vin", "load"],
+        {"line_step_dip_pct": "%", "line_step_peak_pct": "%"},
+    )
+    report.figure("brownout_peak_pct", max(brownouts["brownout_peak_pct"]))
+    report.figure("brownout_recovery_us", max(brownouts["brownout_recovery_us"]))
+    report.figure("line_step_dip_pct", min(steps["line_step_dip_pct"]))
+    report.figure("line_step_peak_pct", max(steps["line_step_peak_pct"]))

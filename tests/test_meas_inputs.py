@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from test_meas_frequency import loop_case, poles, psrr_case, sweep
+from test_meas_line_transient import valid_case as line_transient_case
 from test_meas_records import fails, figures, time_axis
 from test_meas_transient import (
     BIAS_END,
@@ -35,6 +36,7 @@ VALID = {
     "startup": lambda directory: startup_case(directory, startup_waves(time_axis(STARTUP_END, step=100e-9))),
     "quiescent": lambda directory: quiescent_case(directory, [50e-6]),
     "bias_start": lambda directory: bias_case(directory, [bias_wave(time_axis(BIAS_END, step=20e-9))]),
+    "line_transient": line_transient_case,
 }
 
 # a numeric key of the first line and a column of its first file
@@ -47,6 +49,7 @@ USED = {
     "startup": ("t0", "v(vout)"),
     "quiescent": ("t1", "v(vout)"),
     "bias_start": ("expected", "i(vamp)"),
+    "line_transient": ("t_return", "v(vout)"),
 }
 
 
@@ -145,6 +148,7 @@ TIMING_KEYS = {
     "load_step": ["tau", "kind", "t_on"],
     "startup": ["tau", "kind"],
     "bias_start": ["tau"],
+    "line_transient": ["tau", "kind", "t_on"],
 }
 
 
