@@ -8,8 +8,10 @@ from .report import Report
 
 BENCHES = {
     "regulate": transient.regulate,
+    "sense_open": transient.regulate,
     "dc": transient.dc,
     "loop": frequency.loop,
+    "inner_loops": frequency.inner_loops,
     "psrr": frequency.psrr,
     "load_step": transient.load_step,
     "startup": transient.startup,

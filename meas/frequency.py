@@ -4,6 +4,7 @@ import numpy as np
 from .records import MeasError, at_frequency, within
 
 FAILED_PHASE_MARGIN = -180.0
+FAILED_PEAK_DB = 100.0
 
 # The amplifier's filtered reference must sit on the 0.6 V reference at the operating point. A
 # failed operating point that ngspice finishes as a transient leaves the filter unsettled.
@@ -133,6 +134,87 @@ def loop(manifest, report):
         report.figure("crossover_hz", results[worst][1])
     else:
         report.info("the worst line has no crossover: crossover frequency not given")
+
+
+# Inner loops
+
+# A loop gain that never reaches this is a broken break, not a small loop.
+SMALLEST_LOOP_GAIN = 1e-5
+# margin printed for a loop whose gain stays under 1, which cannot ring
+NO_CROSSING_MARGIN = 180.0
+INNER_LOOPS = ("miller", "adaptive", "drive")
+
+
+def distance_margin(frequency, gain):
+    """Least phase distance from -180 deg at any crossing of |T| = 1, rising or falling, and its frequency.
+
+    An inner loop's gain can start from zero (through a capacitor) or from a small negative value, so
+    its phase at a crossing is not referred to a positive DC gain: the margin is the angle between T
+    and -1 there, 180 deg less the wrapped phase's magnitude.
+    """
+    log_frequency = np.log10(frequency)
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    found = []
+    for index in np.flatnonzero(np.sign(magnitude_db[:-1]) != np.sign(magnitude_db[1:])):
+        fraction = magnitude_db[index] / (magnitude_db[index] - magnitude_db[index + 1])
+        angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+        wrapped = (angle + 180.0) % 360.0 - 180.0
+        point = log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index])
+        found.append((180.0 - abs(wrapped), 10**point))
+    return min(found) if found else (None, None)
+
+
+def inner_loops(manifest, report):
+    margins_by_loop = {name: [] for name in INNER_LOOPS}
+    peaks_by_loop = {name: [] for name in INNER_LOOPS}
+    for line in manifest.lines:
+        for key in ("vin", "load", "cl"):
+            line.value(key)
+        name = line.choice("loop", INNER_LOOPS)
+        voltage_run = line.record("file_v", "frequency")
+        current_run = line.record("file_i", "frequency")
+        frequency = voltage_run.x
+        if len(frequency) != len(current_run.x) or not np.allclose(frequency, current_run.x, rtol=1e-6, atol=0):
+            raise MeasError(f"{voltage_run.path} and {current_run.path} do not share their frequencies")
+        gain = loop_gain(
+            voltage_run.column(f"v(x_{name})", complex_values=True),
+            voltage_run.column(f"i(vprobe_{name})", complex_values=True),
+            current_run.column(f"v(x_{name})", complex_values=True),
+            current_run.column(f"i(vprobe_{name})", complex_values=True),
+        )
+        if not np.all(np.isfinite(gain)):
+            raise MeasError(f"{voltage_run.path}: {name} loop gain is not finite at some frequency")
+        peak = float(np.abs(gain).max())
+        if peak < SMALLEST_LOOP_GAIN:
+            raise MeasError(f"{voltage_run.path}: {name} loop gain peaks at {peak:.3g}, the break carries no loop")
+
+        label = f"{name} loop {line.label('vin', 'load', 'cl')}"
+        problem = operating_point_problem(line)
+        if problem:
+            margins_by_loop[name].append(FAILED_PHASE_MARGIN)
+            peaks_by_loop[name].append(FAILED_PEAK_DB)
+            report.info(f"{label}: {problem}")
+            continue
+
+        peak_db = 20 * np.log10(peak)
+        peaks_by_loop[name].append(peak_db)
+        low = gain[0]
+        if peak < 1:
+            margins_by_loop[name].append(NO_CROSSING_MARGIN)
+            report.info(f"{label}: peak {peak_db:.4g} dB, T at the lowest frequency {low.real:.3g}{low.imag:+.3g}j")
+            continue
+        margin, crossover = distance_margin(frequency, gain)
+        if margin is None:
+            raise MeasError(f"{voltage_run.path}: {name} loop gain peaks above 1 but never crosses it")
+        margins_by_loop[name].append(margin)
+        report.info(f"{label}: peak {peak_db:.4g} dB, margin {margin:.4g} deg at {crossover:.4g} Hz")
+
+    for name in INNER_LOOPS:
+        if not margins_by_loop[name]:
+            raise MeasError(f"inner_loops manifest: no line with loop={name}")
+        report.figure(f"{name}_margin_deg", min(margins_by_loop[name]))
+        report.figure(f"{name}_peak_db", max(peaks_by_loop[name]))
 
 
 # Supply rejection

@@ -1,0 +1,124 @@
+import math
+
+import numpy as np
+import pytest
+
+from test_meas_frequency import poles, probe_runs, sweep
+from test_meas_records import fails, figures, run_meas, write_manifest, write_record
+
+LOOPS = ("miller", "adaptive", "drive")
+
+
+def inner_case(directory, gains_by_loop, frequency, vout_op=1.2, ref_op=0.6, reverse=0.2):
+    lines = []
+    for index, gains in enumerate(zip(*(gains_by_loop[name] for name in LOOPS))):
+        voltage_columns, current_columns = {}, {}
+        for name, gain in zip(LOOPS, gains):
+            v_x_1, i_probe_1, v_x_2, i_probe_2 = probe_runs(1.0, 2 * gain - reverse, reverse, 1.0)
+            voltage_columns.update({f"v(x_{name})": v_x_1, f"i(vprobe_{name})": i_probe_1})
+            current_columns.update({f"v(x_{name})": v_x_2, f"i(vprobe_{name})": i_probe_2})
+        write_record(directory / f"v{index}.txt", "frequency", frequency, voltage_columns)
+        write_record(directory / f"i{index}.txt", "frequency", frequency, current_columns)
+        for name in LOOPS:
+            lines.append({"loop": name, "file_v": f"v{index}.txt", "file_i": f"i{index}.txt", "nominal": 1.2,
+                          "vin": 2.5 + index, "load": 1e-3, "cl": 1e-10, "vout_op": vout_op, "ref_op": ref_op})
+    write_manifest(directory, "inner_loops", lines)
+
+
+def band_pass(frequency, gain, low, high):
+    # gain through a capacitor: zero at DC, rising to gain between low and high
+    s = 1j * frequency / low
+    return gain * s / (1 + s) / (1 + 1j * frequency / high)
+
+
+def band_pass_margin(gain, low, high):
+    # |T| = 1 on the falling side, found by bisection on the log frequency
+    def magnitude(frequency):
+        return abs(band_pass(np.array([frequency]), gain, low, high)[0])
+
+    lower, upper = math.log10(math.sqrt(low * high)), 12.0
+    for _ in range(200):
+        middle = (lower + upper) / 2
+        lower, upper = (middle, upper) if magnitude(10**middle) > 1 else (lower, middle)
+    crossing = 10**lower
+    phase = math.degrees(math.atan(low / crossing) - math.atan(crossing / high))
+    return 180 - abs(phase)
+
+
+def test_inner_loops_known_margins(tmp_path):
+    frequency = sweep(1e-3, 1e10, 40)
+    miller = band_pass(frequency, 100, 1e3, 1e6)
+    adaptive = poles(frequency, -0.02, 1e4)
+    drive = poles(frequency, 10, 1e5, 3e6)
+    inner_case(tmp_path, {"miller": [miller], "adaptive": [adaptive], "drive": [drive]}, frequency)
+    found = figures("inner_loops", tmp_path)
+    assert found["miller_margin_deg"] == pytest.approx(band_pass_margin(100, 1e3, 1e6), abs=0.1)
+    assert found["miller_peak_db"] == pytest.approx(40, abs=0.1)
+    # a loop that never reaches 1 cannot ring, and its peak is read
+    assert found["adaptive_margin_deg"] == 180
+    assert found["adaptive_peak_db"] == pytest.approx(20 * math.log10(0.02), abs=0.05)
+    crossover = math.sqrt(((-(1e5**2 + 3e6**2)) + math.sqrt((1e5**2 + 3e6**2) ** 2 + 4 * 1e5**2 * 3e6**2 * 99)) / 2)
+    expected = 180 - math.degrees(math.atan(crossover / 1e5) + math.atan(crossover / 3e6))
+    assert found["drive_margin_deg"] == pytest.approx(expected, abs=0.1)
+
+
+def test_inner_loops_margin_is_distance_from_minus_one(tmp_path):
+    # a negative DC gain above 1 sits on -1 at DC: no margin at all
+    frequency = sweep(1e-3, 1e10, 40)
+    bad = poles(frequency, -3, 1e3)
+    good = poles(frequency, 0.5, 1e3)
+    inner_case(tmp_path, {"miller": [good], "adaptive": [bad], "drive": [good]}, frequency)
+    found = figures("inner_loops", tmp_path)
+    # at |T| = 1 the phase is 180 - atan(sqrt(8)) from zero, 70.5 deg from -180
+    assert found["adaptive_margin_deg"] == pytest.approx(math.degrees(math.atan(math.sqrt(8))), abs=0.1)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_inner_loops_take_worst_line(tmp_path, order):
+    frequency = sweep(1e-3, 1e10, 40)
+    wide = poles(frequency, 10, 1e5, 1e8)
+    narrow = poles(frequency, 10, 1e5, 1e6)
+    small = poles(frequency, 0.1, 1e3)
+    larger = poles(frequency, 0.3, 1e3)
+    pair = [wide, narrow]
+    peaks = [small, larger]
+    inner_case(tmp_path, {"miller": [pair[i] for i in order], "adaptive": [peaks[i] for i in order],
+                          "drive": [wide, wide]}, frequency)
+    found = figures("inner_loops", tmp_path)
+    assert found["miller_margin_deg"] < 60
+    assert found["drive_margin_deg"] > 80
+    assert found["adaptive_peak_db"] == pytest.approx(20 * math.log10(0.3), abs=0.05)
+
+
+def test_inner_loops_dead_operating_point_fails(tmp_path):
+    frequency = sweep(1e-3, 1e10, 40)
+    good = poles(frequency, 10, 1e5, 1e8)
+    inner_case(tmp_path, {"miller": [good], "adaptive": [good], "drive": [good]}, frequency, vout_op=0.0)
+    found = figures("inner_loops", tmp_path)
+    assert found["miller_margin_deg"] == -180
+    assert found["adaptive_peak_db"] == 100
+
+
+def test_inner_loops_broken_break_fails(tmp_path):
+    frequency = sweep(1e-3, 1e10, 40)
+    good = poles(frequency, 10, 1e5, 1e8)
+    inner_case(tmp_path, {"miller": [good], "adaptive": [good * 1e-9], "drive": [good]}, frequency, reverse=0.0)
+    assert "carries no loop" in fails("inner_loops", tmp_path)
+
+
+def test_inner_loops_missing_loop_fails(tmp_path):
+    frequency = sweep(1e-3, 1e10, 40)
+    good = poles(frequency, 10, 1e5, 1e8)
+    inner_case(tmp_path, {"miller": [good], "adaptive": [good], "drive": [good]}, frequency)
+    manifest = tmp_path / "inner_loops.manifest"
+    manifest.write_text("".join(line + "\n" for line in manifest.read_text().splitlines() if "loop=drive" not in line))
+    assert "no line with loop=drive" in fails("inner_loops", tmp_path)
+
+
+def test_inner_loops_missing_column_fails(tmp_path):
+    frequency = sweep(1e-3, 1e10, 40)
+    good = poles(frequency, 10, 1e5, 1e8)
+    inner_case(tmp_path, {"miller": [good], "adaptive": [good], "drive": [good]}, frequency)
+    text = (tmp_path / "v0.txt").read_text().replace("v(x_drive)", "v(x_other)")
+    (tmp_path / "v0.txt").write_text(text)
+    assert "no column v(x_drive)" in fails("inner_loops", tmp_path)
