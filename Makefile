@@ -3,8 +3,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER_HEADERS := build/corners/tt.spice build/corners/ss.spice build/corners/ff.spice
+PDK ?= sky130A
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS := build/layout/feedback_divider.gds
 
-.PHONY: sim test check signoff corners lock clean plots
+.PHONY: sim test check signoff corners lock clean plots layout layout_plots
 
 # main bench at the typical corner, both ranges
 sim:
@@ -14,7 +17,7 @@ test:
 	$(PYTHON) -m pytest tests -q
 
 # every configuration, whole; the last line of each run is its verdict
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
@@ -32,6 +35,19 @@ build/corners/%.spice: tools/corner_header.py
 
 lock:
 	signoff lock
+
+# drawn blocks, each from its own Magic script
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log
+
+# layout picture for the datasheet; the PNG is committed with tools/layout_png.py
+layout_plots: doc/plots/feedback_divider_layout.png
+
+doc/plots/%_layout.png: build/layout/%.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py $< $@
 
 clean:
 	rm -rf build

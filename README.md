@@ -56,7 +56,7 @@ The open items, with their reasons, are in [signoff/pending](signoff/pending), w
 
 ## Set-up
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, GNU make and Python 3 with numpy and pytest (matplotlib only for `make plots`). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, GNU make and Python 3 with numpy and pytest (matplotlib only for `make plots`). Drawn blocks need Magic and the sky130A PDK under $PDK_ROOT, and the layout picture needs KLayout's Python module. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
 ```
 make sim      # the regulate bench at tt, both ranges
@@ -65,13 +65,14 @@ make check    # unit tests, then signoff run on each configuration in signoff/
 
 `.ci/run` installs what is missing and calls `make check`. A whole `signoff run` takes about 3 minutes on 8 cores.
 
-Other targets: `make plots` redraws the datasheet's plots from typical-corner runs (tools/plots.py), `make crossings` runs the short benches at the crossings of the specification's ranges (not part of CI), and `make corners` writes the corner headers that the plain-ngspice block bench in benches/blocks uses.
+Other targets: `make plots` redraws the datasheet's plots from typical-corner runs (tools/plots.py), `make crossings` runs the short benches at the crossings of the specification's ranges (not part of CI), and `make corners` writes the corner headers that the plain-ngspice block bench in benches/blocks uses. `make layout` writes each drawn block's GDS to build/layout from its Magic script (`make signoff` runs it first), and `make layout_plots` redraws the layout pictures in doc/plots (tools/layout_png.py).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells | one subcircuit a file; cells/oveldo.spice holds the top level and oveldo_core, which brings the pass drain out for the loop probe |
+| layout | one Magic script a drawn block, drawing it with the kit's device generators |
 | benches | ngspice decks, one a bench; they write records and a manifest (doc/bench_data.rst) |
 | meas | the Python measurements that turn records into figures, run as each bench's post script |
 | signoff | the sign-off configuration, the locked limits and the pending list |
