@@ -31,9 +31,4 @@ xinv2n sel_high sel_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0
 xkeeper1 SEL sel_low keeper_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkeeper2 keeper_mid sel_low GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire loads
-cwire_fb FB GND 50f
-cwire_tap2 tap2 GND 20f
-cwire_tap3 tap3 GND 20f
-cwire_sel SEL GND 10f
 .ends feedback_divider
