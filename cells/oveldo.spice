@@ -7,6 +7,13 @@ xgatebias VIN VOUT vg igate GND gate_bias
 xamp VIN GND fb VREF gate iamp error_amp
 xpass VIN vg gate DRAIN DRAIN VOUT VOUT slew_down slew_up ibleed iamp GND pass_stage
 xdivider VOUT SENSE fb SEL VIN GND feedback_divider
+
+* estimated loads of the routes between blocks, which no drawn block holds
+cwire_fb fb GND 50f
+cwire_gate gate GND 50f
+cwire_vg vg GND 30f
+cwire_iamp iamp GND 20f
+cwire_vout VOUT GND 50f
 .ends oveldo_core
 
 .subckt oveldo VIN VOUT SENSE VREF SEL GND
