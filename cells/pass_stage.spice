@@ -15,18 +15,19 @@ xpass DRAIN GATE VS VS sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=50 ad=72.5 as
 * with the 40 pF of the gate drive below, splits the amplifier pole from the output pole
 * down to the bleed alone with 100 pF
 xmiller miller_mid MILLER sky130_fd_pr__cap_mim_m3_1 w=95 l=95
-* about 5 kOhm in series puts a zero near 1.1 MHz, above 1/gm of the pass at the bleed alone
-xnulling GATE miller_mid GND sky130_fd_pr__res_high_po w=1 l=15
+* about 4 kOhm in series puts a zero near 2 MHz, above 1/gm of the pass at the bleed alone
+xnulling GATE miller_mid GND sky130_fd_pr__res_high_po w=1 l=12
 
-* adaptive bias: one pass finger carries 1/50 of the pass current and all of it is drawn from
-* the amplifier's bias input, so the amplifier's currents and bandwidth rise with the load
+* adaptive bias: one pass finger carries 1/50 of the pass current and three quarters of it is
+* drawn from the amplifier's bias input, so the amplifier's currents and bandwidth rise with
+* the load; the full copy left a 30 MHz peak at ss, 5 V, 1 mA
 xsense sense_drain GATE VS VS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsenseref sense_drain sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xsenseout ADAPT sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xsenseout ADAPT sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 
-* about 4% of the copy lifts the gate against the regenerative part of the loop through the
-* bias input, which doubled with the copy's share
-xliftsink lift sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about 3% of the copy lifts the gate against the regenerative part of the loop through the
+* bias input, which grows with the copy's share
+xliftsink lift sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xliftref lift lift VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift GATE lift VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
