@@ -47,19 +47,4 @@ xmirror_right SOURCE_RIGHT MIRROR VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=3 
 xcascode_p_left MIRROR CASCODE_P SOURCE_LEFT SOURCE_LEFT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; L=4 for low impact ionisation up to 5.5 V
 xcascode_p_right OUT CASCODE_P SOURCE_RIGHT SOURCE_RIGHT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; as xcascode_p_left
 
-* estimated wire load
-cwire_iamp IAMP GND 5f
-cwire_reference REFERENCE GND 5f
-cwire_tail TAIL GND 5f
-cwire_cascode_n ICASCODE GND 5f
-cwire_cascode_p CASCODE_P GND 5f
-cwire_diode_left DIODE_LEFT GND 5f
-cwire_diode_right DIODE_RIGHT GND 5f
-cwire_fold_left FOLD_LEFT GND 5f
-cwire_fold FOLD GND 5f
-cwire_mirror MIRROR GND 5f
-cwire_source_left SOURCE_LEFT GND 5f
-cwire_source_right SOURCE_RIGHT GND 5f
-cwire_out OUT GND 20f
-
 .ends error_amp
