@@ -3,8 +3,12 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER_HEADERS := build/corners/tt.spice build/corners/ss.spice build/corners/ff.spice
+LAYOUTS := build/layout/error_amp.gds
+LAYOUT_PLOTS := doc/plots/error_amp_layout.png
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test check signoff corners lock clean plots
+.PHONY: sim test check signoff corners lock clean plots layout layout-plots
 
 # main bench at the typical corner, both ranges
 sim:
@@ -49,3 +53,15 @@ plots:
 .PHONY: crossings
 crossings:
 	signoff run tools/crossings.toml
+
+# drawn blocks; each script writes build/layout/NAME.gds
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $<
+
+# layout pictures for the datasheet; the PNGs are committed with tools/layout_png.py
+layout-plots: $(LAYOUT_PLOTS)
+
+doc/plots/%_layout.png: build/layout/%.gds tools/layout_png.py
+	$(KLAYOUT_PYTHON) tools/layout_png.py $< $@
