@@ -186,23 +186,22 @@ set cascode_end [expr {$x - 0.5}]
 
 # cascode bias, gates aligned with the cascodes' pads
 set y_bias [expr {$y_cascode + 3.5}]
-set x [expr {[device cascode_n_diode nfet_g5v0d10v5 3 2 1 $x $y_bias] + 0.5}]
+set tracks_bias {GND 0.5 CASCODE_N 1.3 CASCODE_P 1.3}
+set x [expr {[device cascode_n_diode nfet_g5v0d10v5 3 2 2 $x $y_bias] + 0.5}]
 set bias_end [device cascode_p_sink nfet_g5v0d10v5 3 2 1 $x $y_bias]
-foreach name {cascode_n_diode cascode_p_sink} {
-    via1 [stripe_x $name 0] [expr {$y_cascode + 4.0}]
-    via1 [stripe_x $name 1] [expr {$y_bias + 1.3}]
+foreach {name drain} {cascode_n_diode CASCODE_N cascode_p_sink CASCODE_P} {
+    strap $name [list GND $drain] $tracks_bias
     gates $name 1
-    ring $name [expr {$y_cascode + 4.0 - $y_bias}]
+    ring $name [dict get $tracks_bias GND]
 }
 set x [stripe_x cascode_n_diode 1]
-via1 $x [bar_y cascode_left_a 1]
-vline metal2 $x [expr {$y_bias + 1.14}] [expr {[bar_y cascode_left_a 1] + 0.16}] 0.26
+set y_cascode_n [bar_y cascode_left_a 1]
+via1 $x $y_cascode_n
+vline metal2 $x [expr {$y_bias + 1.14}] [expr {$y_cascode_n + 0.16}] 0.26
 foreach {net offset} $tracks_cascode {
     hline metal2 [expr {$y_cascode + $offset}] $trunk($net) $cascode_end
 }
 hline metal2 [expr {$y_cascode + 4.0}] $trunk(GND) $bias_end
-set y_icascode [bar_y cascode_left_a 1]
-hline metal1 $y_icascode $rows $bias_end 0.3
 
 # input pair, common centroid in two rows with a dummy at each end
 # Each input's halves and both inputs share the array's centre, and each input has one
@@ -253,18 +252,19 @@ foreach {net offset} $tracks_mirror {
 }
 hline metal1 [bar_y mirror_left -1] $trunk(MIRROR) [expr {[stripe_x mirror_right 1] + 0.5}] 0.3
 
-# current reference, tail and PMOS cascode bias
-set tracks_tail {VIN 1.2 IAMP 0.0 TAIL -1.2}
+# current reference, tail and cascode biases, one unit size in one row
+# The PMOS cascode diode is centred on the VIN track to line its ring up with the row's.
+set tracks_tail {VIN 1.5 IAMP 0.5 TAIL -0.5 CASCODE_N -1.5}
 set tail_start [expr {$mirror_end + 3.0}]
 set x [device reference pfet_g5v0d10v5 4 4 1 $tail_start $y_mirror]
 set x [device tail pfet_g5v0d10v5 4 4 2 $x $y_mirror]
-set y_pdiode [expr {$y_mirror + 1.2}]
-set tail_end [device cascode_p_diode pfet_g5v0d10v5 1 8 1 $x $y_pdiode]
-strap reference {VIN IAMP} $tracks_tail
-strap tail {VIN TAIL} $tracks_tail
-foreach name {reference tail} {
+set x [device bias pfet_g5v0d10v5 4 4 1 $x $y_mirror]
+set y_pdiode [expr {$y_mirror + [dict get $tracks_tail VIN]}]
+set tail_end [device cascode_p_diode pfet_g5v0d10v5 1 2 1 $x $y_pdiode]
+foreach {name drain} {reference IAMP tail TAIL bias CASCODE_N} {
+    strap $name [list VIN $drain] $tracks_tail
     gates $name 1
-    ring $name 1.2
+    ring $name [dict get $tracks_tail VIN]
 }
 via1 [stripe_x cascode_p_diode 0] $y_pdiode
 ring_tap [expr {[centre cascode_p_diode] - [dict get $dev(cascode_p_diode) halfwidth] + 0.475}] $y_pdiode
@@ -280,6 +280,7 @@ via2 $x_vin [expr {$y_mirror + 4.0}]
 set x_cascode_p [stripe_x cascode_p_diode 1]
 set x_iamp [expr {$tail_end + 1.5}]
 set x_tail [expr {$tail_end + 3.1}]
+set x_cascode_n [expr {$tail_end + 4.7}]
 
 # PMOS cascode bias diode: drain to gate, then to the cascode gates and the sink
 via1 $x_cascode_p $y_pdiode
@@ -291,28 +292,39 @@ set y_cascode_p [bar_y cascode_p_left 1]
 hline metal1 $y_cascode_p [stripe_x cascode_p_left 0] [expr {$x_cascode_p + 0.3}] 0.3
 via1 $x_cascode_p $y_cascode_p
 via2 $x_cascode_p $y_cascode_p
-set y_psink [expr {$y_bias + 1.3}]
+set y_psink [expr {$y_bias + [dict get $tracks_bias CASCODE_P]}]
 hline metal2 $y_psink [stripe_x cascode_p_sink 1] [expr {$x_cascode_p + 0.3}] 0.32
 via2 $x_cascode_p $y_psink
 vline metal3 $x_cascode_p $y_psink $y_cascode_p
 
-# IAMP: reference diode and both gates
+# IAMP: reference diode and the three gates
+set y_iamp [expr {$y_mirror + [dict get $tracks_tail IAMP]}]
 set y_iamp_bar [bar_y reference 1]
 hline metal1 $y_iamp_bar [stripe_x reference 0] [expr {$x_iamp + 0.3}] 0.3
-hline metal2 $y_mirror $tail_start [expr {$x_iamp + 0.3}]
+hline metal2 $y_iamp $tail_start [expr {$x_iamp + 0.3}]
 via1 $x_iamp $y_iamp_bar
 via2 $x_iamp $y_iamp_bar
-via2 $x_iamp $y_mirror
-vline metal3 $x_iamp $y_mirror $y_iamp_bar
+via2 $x_iamp $y_iamp
+vline metal3 $x_iamp $y_iamp $y_iamp_bar
 
 # TAIL: tail drain to the pair's source tracks and wells
-hline metal2 [expr {$y_mirror - 1.2}] $tail_start [expr {$x_tail + 0.3}]
-via2 $x_tail [expr {$y_mirror - 1.2}]
+set y_tail [expr {$y_mirror + [dict get $tracks_tail TAIL]}]
+hline metal2 $y_tail $tail_start [expr {$x_tail + 0.3}]
+via2 $x_tail $y_tail
 foreach y [list $y_pair_low $y_pair_high] {
     hline metal2 [expr {$y + 4.0}] [expr {$rows + 0.3}] [expr {$x_tail + 0.3}]
     via2 $x_tail [expr {$y + 4.0}]
 }
-vline metal3 $x_tail [expr {$y_pair_low + 4.0}] [expr {$y_mirror - 1.2}]
+vline metal3 $x_tail [expr {$y_pair_low + 4.0}] $y_tail
+
+# CASCODE_N: bias drain down to the diode and the NMOS cascode gates
+set y_bias_drain [expr {$y_mirror + [dict get $tracks_tail CASCODE_N]}]
+hline metal2 $y_bias_drain [expr {[stripe_x bias 1] - 0.3}] [expr {$x_cascode_n + 0.3}]
+via2 $x_cascode_n $y_bias_drain
+hline metal1 $y_cascode_n $rows [expr {$x_cascode_n + 0.3}] 0.3
+via1 $x_cascode_n $y_cascode_n
+via2 $x_cascode_n $y_cascode_n
+vline metal3 $x_cascode_n $y_cascode_n $y_bias_drain
 
 # left-hand trunks: vias where each trunk meets its own tracks and bars
 foreach {net offset} $tracks_sink {
@@ -409,7 +421,7 @@ vline metal3 $trunk(FOLD) $y_sink [expr {$y_pair_high - 2.0}]
 
 # guard ring on GND around the block
 set ring_left -4.0
-set ring_right [expr {$x_tail + 4.0}]
+set ring_right [expr {$x_cascode_n + 4.0}]
 set ring_bottom -14.0
 set ring_top [expr {$y_mirror + 12.0}]
 foreach {layer width} {psd 0.6 li 0.6 metal1 0.6} {
@@ -436,8 +448,7 @@ foreach {net layer x y} [list \
     INP metal3 $trunk(INP) [expr {$y_pair_high + 4.0}] \
     INN metal1 $x_inn [expr {$y_filter - $head}] \
     OUT metal3 $trunk(OUT) [expr {$y_mirror - 4.0}] \
-    IAMP metal3 $x_iamp [expr {$y_mirror + 1.0}] \
-    ICASCODE metal1 [expr {$rows + 1.0}] $y_icascode] {
+    IAMP metal3 $x_iamp [expr {$y_mirror + 1.0}]] {
     box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c $layer
     port make

@@ -2,9 +2,8 @@
 
 vin vin 0 {vdd}
 iamp iamp 0 2u
-icascode vin icascode 1u
 vinp inp 0 0.6 ac 1
-x1 vin 0 inp inn out iamp icascode error_amp
+x1 vin 0 inp inn out iamp error_amp
 cl out 0 2p
 
 * DC servo
