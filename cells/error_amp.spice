@@ -12,7 +12,7 @@ xbias CASCODE_N IAMP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 a
 * nodes sit about 4 kT/q above ground: 80 mV at ss -40 C, 130 mV at ff 125 C.
 xcascode_n_diode CASCODE_N CASCODE_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; narrow for the folding node level above
 xcascode_p_sink CASCODE_P CASCODE_N GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one finger of the diode, 1 uA
-xcascode_p_diode CASCODE_P CASCODE_P VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four times the first cut's 1 um by 8 um, so CASCODE_P stays clear of its sink's saturation as IAMP rises with the load
+xcascode_p_diode CASCODE_P CASCODE_P VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long, leaves 0.4 to 0.6 V on the output mirror
 
 * reference filter, about 9 us
 * starts from zero with the supply, so the output rises with it as a soft start

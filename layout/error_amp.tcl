@@ -260,7 +260,7 @@ set x [device reference pfet_g5v0d10v5 4 4 1 $tail_start $y_mirror]
 set x [device tail pfet_g5v0d10v5 4 4 2 $x $y_mirror]
 set x [device bias pfet_g5v0d10v5 4 4 1 $x $y_mirror]
 set y_pdiode [expr {$y_mirror + [dict get $tracks_tail VIN]}]
-set tail_end [device cascode_p_diode pfet_g5v0d10v5 1 2 1 $x $y_pdiode]
+set tail_end [device cascode_p_diode pfet_g5v0d10v5 1 8 1 $x $y_pdiode]
 foreach {name drain} {reference IAMP tail TAIL bias CASCODE_N} {
     strap $name [list VIN $drain] $tracks_tail
     gates $name 1
