@@ -62,17 +62,4 @@ xrreplica_up VS replica_up GND sky130_fd_pr__res_high_po w=0.35 l=100
 xup GATE bias_up SLEW_UP SLEW_UP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the NMOS width for a like gm
 xrup VS SLEW_UP GND sky130_fd_pr__res_high_po w=0.35 l=100
 xcup SLEW SLEW_UP sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-
-* estimated wire loads
-cwire_vs VS GND 100f
-cwire_gate GATE GND 20f
-cwire_vg VG GND 10f
-cwire_bias IBLEED GND 5f
-cwire_sense sense_drain GND 5f
-cwire_lift lift GND 5f
-cwire_miller miller_mid GND 10f
-cwire_slew_down SLEW_DOWN GND 10f
-cwire_slew_up SLEW_UP GND 10f
-cwire_bias_down bias_down GND 5f
-cwire_bias_up bias_up GND 5f
 .ends pass_stage
