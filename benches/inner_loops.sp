@@ -18,7 +18,7 @@ rstrap_low_m sel_m 0 {sel > 0.5 ? 1e12 : 1}
 xbias_m vdd_m 0 iamp_m igate_m ibleed_m bias_reference
 xgatebias_m vdd_m vout_m vg_m igate_m 0 gate_bias
 xamp_m vdd_m 0 fb_m vref_m gate_m iamp_m error_amp
-xpass_m vdd_m vg_m gate_m vout_m x_miller vout_m vout_m slew_down_m slew_up_m boost_down_m boost_up_m ibleed_m iamp_m 0 pass_stage
+xpass_m vdd_m vg_m gate_m vout_m x_miller vout_m vout_m slew_down_m slew_up_m boost_down_m ibleed_m iamp_m 0 pass_stage
 xdivider_m vout_m vout_m fb_m sel_m vdd_m 0 feedback_divider
 vprobe_miller x_miller vout_m dc 0 ac {tv}
 iprobe_miller 0 x_miller dc 0 ac {ti}
@@ -33,7 +33,7 @@ rstrap_low_a sel_a 0 {sel > 0.5 ? 1e12 : 1}
 xbias_a vdd_a 0 x_adaptive igate_a ibleed_a bias_reference
 xgatebias_a vdd_a vout_a vg_a igate_a 0 gate_bias
 xamp_a vdd_a 0 fb_a vref_a gate_a x_adaptive error_amp
-xpass_a vdd_a vg_a gate_a vout_a vout_a vout_a vout_a slew_down_a slew_up_a boost_down_a boost_up_a ibleed_a adapt_a 0 pass_stage
+xpass_a vdd_a vg_a gate_a vout_a vout_a vout_a vout_a slew_down_a slew_up_a boost_down_a ibleed_a adapt_a 0 pass_stage
 xdivider_a vout_a vout_a fb_a sel_a vdd_a 0 feedback_divider
 vprobe_adaptive x_adaptive adapt_a dc 0 ac {tv}
 iprobe_adaptive 0 x_adaptive dc 0 ac {ti}
@@ -42,8 +42,9 @@ iload_a vout_a 0 {load}
 
 * gate-drive loop: the drive capacitors' end apart from VOUT
 * The drive's common-gate devices carry {force} more than their standing current, about
-* what they carry while slewing, because at rest they read a smaller loop gain. The boosts
-* are forced past their thresholds so that each puts about 24 uA on GATE, down and up.
+* what they carry while slewing, because at rest they read a smaller loop gain. The boost
+* is forced 1 uA past its threshold, which sinks about 8 uA from GATE, and the PMOS
+* half carries 8 uA more than the NMOS half to balance it.
 rsupply_d supply vdd_d 1
 rreference_d reference vref_d 10k
 rstrap_high_d vdd_d sel_d {sel > 0.5 ? 1 : 1e12}
@@ -51,14 +52,13 @@ rstrap_low_d sel_d 0 {sel > 0.5 ? 1e12 : 1}
 xbias_d vdd_d 0 iamp_d igate_d ibleed_d bias_reference
 xgatebias_d vdd_d vout_d vg_d igate_d 0 gate_bias
 xamp_d vdd_d 0 fb_d vref_d gate_d iamp_d error_amp
-xpass_d vdd_d vg_d gate_d vout_d vout_d vout_d x_drive slew_down_d slew_up_d boost_down_d boost_up_d ibleed_d iamp_d 0 pass_stage
+xpass_d vdd_d vg_d gate_d vout_d vout_d vout_d x_drive slew_down_d slew_up_d boost_down_d ibleed_d iamp_d 0 pass_stage
 xdivider_d vout_d vout_d fb_d sel_d vdd_d 0 feedback_divider
 vprobe_drive x_drive vout_d dc 0 ac {tv}
 iprobe_drive 0 x_drive dc 0 ac {ti}
 iforce_down slew_down_d 0 {force}
-iforce_up vdd_d slew_up_d {force}
-iforce_boost_down boost_down_d 0 4u
-iforce_boost_up vdd_d boost_up_d 2u
+iforce_up vdd_d slew_up_d {force+8u}
+iforce_boost_down boost_down_d 0 2u
 xcload_d vout_d 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
 iload_d vout_d 0 {load}
 

@@ -5,7 +5,7 @@
 xbias VIN GND iamp igate ibleed bias_reference
 xgatebias VIN VOUT vg igate GND gate_bias
 xamp VIN GND fb VREF gate iamp error_amp
-xpass VIN vg gate DRAIN DRAIN VOUT VOUT slew_down slew_up boost_down boost_up ibleed iamp GND pass_stage
+xpass VIN vg gate DRAIN DRAIN VOUT VOUT slew_down slew_up boost_down ibleed iamp GND pass_stage
 xdivider VOUT SENSE fb SEL VIN GND feedback_divider
 
 * estimated loads of the routes between blocks, which no drawn block holds

@@ -1,8 +1,8 @@
 * Follower pre-regulator, pass device and bleed
-* MILLER and SLEW are joined to DRAIN and VOUT one level up, and SLEW_DOWN, SLEW_UP,
-* BOOST_DOWN and BOOST_UP are left open there: they let a bench break the Miller and
-* gate-drive loops and bias the drive as it is biased while slewing.
-.subckt pass_stage VIN VG GATE DRAIN MILLER VOUT SLEW SLEW_DOWN SLEW_UP BOOST_DOWN BOOST_UP IBLEED ADAPT GND
+* MILLER and SLEW are joined to DRAIN and VOUT one level up, and SLEW_DOWN, SLEW_UP and
+* BOOST_DOWN are left open there: they let a bench break the Miller and gate-drive loops
+* and bias the drive as it is biased while slewing.
+.subckt pass_stage VIN VG GATE DRAIN MILLER VOUT SLEW SLEW_DOWN SLEW_UP BOOST_DOWN IBLEED ADAPT GND
 
 * native follower, VS about 0.65 V under VG at 1 mA
 * W=200 in 20 fingers of 10 um: VGS at 1 mA stays near 0.65 V with 2 V of body bias
@@ -44,9 +44,7 @@ xbleed VOUT IBLEED GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 nf=10 ad=2.9 as
 * class-AB gate drive
 * Two common-gate devices carry VOUT's slew current into GATE through 20 pF each, the
 * NMOS pulling GATE down as VOUT falls and the PMOS lifting it as VOUT rises. Their 1 uA
-* of standing current flows from VIN through both into GND and nets to zero at GATE.
-* The PMOS half hangs from VIN, not VS: VS moves against VOUT in a load step and turned
-* the PMOS off just as it was needed.
+* of standing current flows from VS through both into GND and nets to zero at GATE.
 xdrive_sink drive_mirror IBLEED GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the 1 uA bleed reference
 xdrive_mirror drive_mirror drive_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrive_source bias_down drive_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA into the NMOS replica
@@ -58,22 +56,19 @@ xdown GATE bias_down SLEW_DOWN GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 a
 xrdown SLEW_DOWN GND GND sky130_fd_pr__res_high_po w=0.35 l=100
 xcdown SLEW SLEW_DOWN sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* pull-up half, PMOS replica and common-gate device hung from VIN
+* pull-up half, PMOS replica and common-gate device hung from VS
 xreplica_sink bias_up IBLEED GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA out of the PMOS replica
 xreplica_up bias_up bias_up replica_up replica_up sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrreplica_up VIN replica_up GND sky130_fd_pr__res_high_po w=0.35 l=100
+xrreplica_up VS replica_up GND sky130_fd_pr__res_high_po w=0.35 l=100
 xup GATE bias_up SLEW_UP SLEW_UP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the NMOS width for a like gm
-xrup VIN SLEW_UP GND sky130_fd_pr__res_high_po w=0.35 l=100
+xrup VS SLEW_UP GND sky130_fd_pr__res_high_po w=0.35 l=100
 xcup SLEW SLEW_UP sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* boosts, off at rest
-* A second pair of common-gate devices with 0.5 uA of standing current feeds mirrors that
-* first meet a 1.5 uA threshold, so nothing reaches GATE until VOUT falls at about
-* 0.1 V/us or rises at about 0.03 V/us. Past it the excess reaches GATE eight times (down)
-* and 24 times (up). Supply ripple stays far under the threshold, so the boosts leave the
-* small-signal loop alone.
-
-* pull-down boost
+* pull-down boost, off at rest
+* A second NMOS common-gate device with 0.5 uA of standing current feeds a mirror that
+* first meets a 1.5 uA threshold, so nothing reaches GATE until VOUT falls at about
+* 0.1 V/us. Past it the excess reaches GATE eight times over. Supply ripple stays far
+* under the threshold, so the boost leaves the small-signal loop alone.
 xcboost_down SLEW BOOST_DOWN sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 ; 10 pF
 xboost_down boost_drain bias_down BOOST_DOWN GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrboost_down BOOST_DOWN GND GND sky130_fd_pr__res_high_po w=0.35 l=200
@@ -82,16 +77,6 @@ xboost_pmirror boost_mid boost_drain VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=
 xboost_threshold boost_mid IBLEED GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 uA threshold
 xboost_ndiode boost_mid boost_mid GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xboost_nmirror GATE boost_mid GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; eight times the diode
-
-* pull-up boost
-xcboost_up SLEW BOOST_UP sky130_fd_pr__cap_mim_m3_1 w=122 l=122 ; 30 pF, the release needs the stronger lift
-xboost_up boost_drain_up bias_up BOOST_UP BOOST_UP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrboost_up VIN BOOST_UP GND sky130_fd_pr__res_high_po w=0.35 l=200
-xboost_ndiode_up boost_drain_up boost_drain_up GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xboost_nmirror_up boost_mid_up boost_drain_up GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xboost_threshold_up boost_mid_up drive_mirror VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 uA threshold
-xboost_pdiode_up boost_mid_up boost_mid_up VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xboost_pmirror_up GATE boost_mid_up VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=6 ad=6.96 as=8.12 pd=49.74 ps=58.0 ; 24 times the diode
 
 * estimated wire loads
 cwire_vs VS GND 100f
@@ -106,9 +91,6 @@ cwire_slew_up SLEW_UP GND 10f
 cwire_bias_down bias_down GND 5f
 cwire_bias_up bias_up GND 5f
 cwire_boost_down BOOST_DOWN GND 5f
-cwire_boost_up BOOST_UP GND 5f
 cwire_boost_mid boost_mid GND 5f
-cwire_boost_mid_up boost_mid_up GND 5f
 cwire_boost_drain boost_drain GND 5f
-cwire_boost_drain_up boost_drain_up GND 5f
 .ends pass_stage

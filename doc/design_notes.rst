@@ -133,15 +133,19 @@ out of headroom and VG sits on VIN, so VS follows VIN and only the loop gain at
    amplifier output closes a loop that does not cross the probe. Its gain is
    the amplifier's open-loop gain times the offset that the bias current moves,
    and its sign is not set by design.
-4. The same adaptive bias with a deliberate sign on that inner loop. One pass
-   finger (1/50 of the pass) is the copy, half of its current is drawn from the
+4. The same adaptive bias with a lift on that inner loop. One pass finger
+   (1/50 of the pass) is the copy, half of its current is drawn from the
    amplifier's bias input, and about 2% of it is mirrored into a small PMOS
-   that lifts the gate. A lower gate then means more lift, so the inner loop is
-   degenerative whatever the amplifier's own offset does, and the loop gain is
-   positive at low frequency in every condition. The lift costs at most about
-   0.4 uA at 1 mA, which the loop takes as an offset of a few mV. The copy also
-   raises the amplifier's bias at light load, so the Miller capacitor went from
-   24 to 28 pF to keep the margin at the bleed alone.
+   that lifts the gate, so a lower gate means more lift. This note first
+   called the inner loop degenerative on that ground. A probe at the sense
+   finger's gate later read T of -0.012 to -0.026 at 1 mHz: the loop is
+   regenerative, but far too weak to matter (|T| at most -24 dB). The
+   inner-loop bench now measures it directly (see Inner loops below). The
+   loop gain at the drain probe is positive at low frequency in every
+   condition. The lift costs at most about 0.4 uA at 1 mA, which the loop
+   takes as an offset of a few mV. The copy also raises the amplifier's bias
+   at light load, so the Miller capacitor went from 24 to 28 pF to keep the
+   margin at the bleed alone.
 
 With the fourth change the worst rejection at 10 kHz is 41.3 dB (ss_cold, 1.8 V
 range, 3.0 V) and the row is met. The crossover at 1 mA is now about 2 MHz.
