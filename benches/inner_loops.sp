@@ -43,8 +43,8 @@ iload_a vout_a 0 {load}
 * gate-drive loop: the drive capacitors' end apart from VOUT
 * The drive's common-gate devices carry {force} more than their standing current, about
 * what they carry while slewing, because at rest they read a smaller loop gain. The boost
-* is forced 1 uA past its threshold, which sinks about 8 uA from GATE, and the PMOS
-* half carries 8 uA more than the NMOS half to balance it.
+* is not forced: pushed past its threshold at DC, its gain of eight took the output out
+* of regulation at light load, so step_ringing bounds it in a real step instead.
 rsupply_d supply vdd_d 1
 rreference_d reference vref_d 10k
 rstrap_high_d vdd_d sel_d {sel > 0.5 ? 1 : 1e12}
@@ -57,8 +57,7 @@ xdivider_d vout_d vout_d fb_d sel_d vdd_d 0 feedback_divider
 vprobe_drive x_drive vout_d dc 0 ac {tv}
 iprobe_drive 0 x_drive dc 0 ac {ti}
 iforce_down slew_down_d 0 {force}
-iforce_up vdd_d slew_up_d {force+8u}
-iforce_boost_down boost_down_d 0 2u
+iforce_up vdd_d slew_up_d {force}
 xcload_d vout_d 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
 iload_d vout_d 0 {load}
 

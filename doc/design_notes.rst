@@ -275,3 +275,134 @@ also evaluate at the corner's own input (vdd, or vin_1v8 for the 1.8 V range)
 where it differs from those two: an extra loop, rejection and load-step input,
 an extra dc plateau at 1 mA and an extra start-up ramp. The quiescent bench
 ramps to vdd, which is 3.3 V at tt, the only corner of its row.
+
+Phase margin with room for wiring
+---------------------------------
+
+The first cut's worst margin was 45.5 degrees (ff, -40 C, 5.0 V, bleed alone,
+100 pF, crossover 349 kHz), and wiring on GATE, VS and FB would have taken it
+under 45. The loop gain there fell 33 degrees between 200 kHz and 500 kHz, so
+the output pole and not the FB node (37.5 kOhm against about 0.6 pF, a pole
+near 7 MHz) was the cost. A nulling resistor in series with the Miller
+capacitor moves its zero into the left half-plane. With the 28 pF capacitor,
+5 kOhm (res_high_po, 1 um by 15 um) gave 59.2 degrees at that condition and at
+least 57 at every condition at tt, ss_cold and ff_hot. 10 kOhm gave 71 degrees
+there but a second crossover near 28 MHz at 10 pF with 2 dB of gain margin,
+because the resistor and the gate capacitance add a pole near 9 MHz.
+
+Amplifier cascode bias from a fixed current
+-------------------------------------------
+
+The review of the first cut found the amplifier's PMOS cascode bias starved at
+1 mA, because its branch scales with IAMP. Feeding both cascode-bias branches
+from a fixed 1 uA output of the current reference cut supply rejection at
+10 kHz at ss_cold from 41.3 dB to 35.3 dB (1.2 V range) and 32.4 dB (1.8 V
+range). Fixing only the PMOS side gave 42.9 dB and 29.8 dB. The amplifier's
+branch currents rise about eight times with the adaptive bias, and cascode
+gates that stay put squeeze the mirror devices under them into triode at high
+current, which the tracking bias avoids. Both branches stay on IAMP.
+
+A 1 um by 2 um PMOS cascode diode (instead of 1 um by 8 um) kept CASCODE_P
+further from ground at high IAMP. On the amplifier's own bench it left the
+output mirror in triode at rest, with 26 to 37 mV across it, and the open-loop
+gain at 2 uA fell to 59.7 dB at ff_hot (the block's row asks 60 dB). The same
+bench with IAMP at 17 uA, about what 1 mA gives, showed no gain lost to the
+first cut's diode wherever OUT sits in operation (61 to 86 dB for OUT from
+0.5 V to 1.5 V at 3.0 V in). The gain limit at 1 mA is the NMOS side near
+the output floor (23 to 36 dB at OUT = 0.2 V), not the PMOS cascode, so the
+first cut's 1 um by 8 um diode stays.
+
+Class-AB gate drive
+-------------------
+
+The load step asks the pass gate to fall 0.45 to 0.55 V within about 0.35 us:
+the follower's VGS grows by up to 0.23 V from 30 uA to 1 mA (ff_hot, 2.5 V),
+and the pass needs about 0.3 V more VSG. The amplifier moves the gate against
+the Miller capacitor at only 0.3 V/us. A behavioural check with an ideal
+current of k d(VOUT)/dt into GATE gave 147 mV at ff_hot for k = 20 pF and
+108 mV for k = 40 pF, so the drive needs about 40 pF of effective coupling.
+This mechanism's attempts are counted afresh.
+
+1. Two common-gate devices (NMOS and PMOS) carry the current of 10 pF each
+   from VOUT into GATE, with 1 uA of standing current from VS through both
+   into GND, biased by matched replicas on 100 kOhm degeneration. With the
+   28 pF Miller capacitor: 132.6 mV at tt and 186.7 mV at ff_hot (1.2 V range),
+   but supply rejection at ss_cold fell to 30.4 to 33.3 dB. At its standing
+   current the drive conveys its capacitor's current in full above a few kHz,
+   so in the small-signal loop it is more Miller capacitance and costs loop
+   gain at 10 kHz. The Miller capacitor went down to 18 pF so that the total
+   stays near the first cut's, and the copy of the pass current drawn from the
+   amplifier's bias input went from half to three quarters, which raises the
+   loop gain at 1 mA. The full copy gave 45.8 to 47 dB but left a peak near
+   30 MHz at ss, 5.0 V, 1 mA, 100 pF, where the inner-loop bench read 5.6 and
+   15 degrees; a 5 pF filter on the copy cut the main loop to 40 degrees
+   instead. With 20 pF on each half, an 18 pF Miller capacitor and a 4 kOhm
+   nulling resistor: 107 mV at tt, 158.5 mV at ff_hot (1.2 V range) and
+   152.0 mV (1.8 V range), release peak 116.6 % at ff_hot; rejection 42.8 dB
+   worst. A follower of 400 or 800 um instead of 200 um gave 154 and 153 mV,
+   because the follower's VGS step at 125 C is mostly weak inversion.
+2. The PMOS half hung from VIN instead of VS. VS rises as the load falls and
+   turned the PMOS half off during a release, and on a load step it turned it
+   on against the pull-down. Transients improved (147 mV and 112.1 % at ff_hot,
+   1.2 V range) and rejection at ss_cold held at 42.1 dB, but the loop bench
+   read a negative real loop gain at its lowest frequency in 12 of its 30
+   conditions at tt, -40 C, 1.2 V range (2.5 V from 300 uA up, 5.0 V from
+   30 uA up): T has a right-half-plane pole near 100 Hz, from a loop that the
+   drain probe does not cross. Its cause was not found, and
+   the change was taken out.
+3. A pull-down boost that is off at rest. A second common-gate NMOS with
+   0.5 uA of standing current and its own 10 pF feeds a PMOS mirror that first
+   meets a 1.5 uA threshold sink; only the excess reaches an NMOS mirror that
+   sinks eight times as much from GATE. Supply ripple never crosses the
+   threshold, so rejection and loop margins are those of attempt 1. The
+   undershoot at ff_hot fell to 118.9 mV (1.2 V range), under the 130 mV aimed
+   at for wiring. A matching pull-up boost on VS left the release peak at
+   116.5 %, for the same reason as attempt 2, and was left out. With both
+   boosts on VIN the release peak was 109.5 % at ff_hot but the loop bench
+   failed as in attempt 2, and supply rejection at ff_hot fell to 29 dB.
+
+The release peak (row release_peak, at most 110 %) stays open after these
+three attempts.
+
+Inner loops
+-----------
+
+The drain probe does not cross the Miller loop, the adaptive-bias loop or the
+gate drive's loop. pass_stage brings their break points out (MILLER, SLEW, and
+ADAPT against the amplifier's IAMP), oveldo_core joins them, and the
+inner-loop bench opens each in its own copy of the regulator with the main
+loop closed. These loops do not start from a positive DC gain: the Miller and
+drive loops start from zero through a capacitor, and the adaptive loop from a
+small negative value (about -0.0004 at 1 mA, regenerative as the review
+found). The bench therefore reads the margin as the angle between T and -1 at
+every crossing of |T| = 1, rising or falling, and prints 180 degrees where
+|T| stays under 1. At its standing current the drive conveys less than while
+slewing, so the bench forces 10 uA more through each common-gate device. The
+pull-down boost is not forced: forced past its threshold at DC, its gain of
+eight took the output out of regulation at light load (1.27 V and 1.35 V at
+3.3 V and 5.0 V, tt), even with the nominal excess returned to GATE by a
+source. Its loop is not measured in small signal. The row step_ringing bounds
+its effect in a real step.
+
+Gate-bias mirror at the minimum input
+-------------------------------------
+
+At the minimum input the stack asks for more than VIN, so VG sits on VIN and
+the mirror's outputs lose headroom. A probe of the branch currents at 1 mA
+found every lower branch within 5 to 10 % of 1 uA at tt, ss_cold and ff_hot,
+except the branch that feeds middle_upper at ss_cold, 2.5 V: 0.63 uA with
+0.11 V across it. An uncascoded mirror device there gave 0.77 uA at 2.5 V but
+1.40 uA at 3.0 V. The branch current moves middle_upper by about 10 mV and VG
+not at all, since VG sits on VIN there, so the cascoded branch stays.
+Rejection at the minimum input comes from loop gain, at least 42.8 dB on the
+schematic.
+
+Floor of the gate stack in the 1.2 V range
+------------------------------------------
+
+The two-VEB floor sits above a 1.2 V output at tt and ss_cold (1.36 V and
+1.62 V), so in the 1.2 V range VG follows the floor there and the pass sees
+up to 1.44 V across it at 5.0 V. A floor under 0.97 x 1.2 V at every corner
+would be one VEB at -40 C, and one VEB let a 1 mA current load hold VOUT near
+zero at ss, 125 C (see A second operating point at ss, 125 C). The floor
+stays. The extra VSD costs only headroom at inputs well above the minimum.

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand from the kit's
 model cards, and nothing was simulated at that stage. A second reading of the
-plan later added two cases (S1 and S2). This table keeps each finding, the
-change it made and the test or run that covers it. Row names in the last
+plan later added two cases (S1 and S2). The first cut was then reviewed by
+runs at tt, ss_cold and ff_hot (R16 to R27), and the plan for the drawn core
+by reading it against the first cut (P1 to P5). This table keeps each
+finding, the change it made and the test or run that covers it. Row names in the last
 column are rows of the sign-off configuration (signoff/oveldo.toml and the
 locked limits it includes).
 
@@ -50,7 +52,9 @@ locked limits it includes).
        125 C.
      - serious
      - The pass is saturated above the range minimum and the two-stage stack
-       keeps VSD between about 0.3 and 1.0 V.
+       keeps VSD between about 0.3 and 1.0 V where VOUT sets VG. In the
+       1.2 V range at tt and ss_cold the floor sets VG instead, and VSD
+       reaches 1.44 V at 5.0 V (R20).
      - load_regulation and phase_margin at -40 and 125 C at every corner; dc
        prints VSD
    * - R5
@@ -77,10 +81,8 @@ locked limits it includes).
    * - R7
      - The small-signal loop cannot answer a 1 mA/us load step at its start.
      - serious
-     - The Miller capacitor couples the dip to the gate and the adaptive bias
-       speeds the amplifier as the current rises. The bench still misses
-       (157 to 260 mV), and a dip-triggered bias boost did not help enough
-       (design notes). Open.
+     - The first cut missed (157 to 260 mV). Repaired by the class-AB gate
+       drive of R16.
      - step_undershoot and step_settling at every corner, both inputs; listed
        in signoff/pending
    * - R8
@@ -116,9 +118,8 @@ locked limits it includes).
    * - R12
      - SENSE left open drives the output to about VIN - 0.7 V.
      - moderate
-     - None in the circuit, because an internal path would bypass the loop
-       break. The datasheet states that SENSE must be tied to VOUT.
-     - none
+     - Reopened as R26 and fixed there.
+     - sense_open
    * - R13
      - The start-up overshoot budget had no margin.
      - moderate
@@ -154,3 +155,120 @@ locked limits it includes).
        the model comparison run on oveldo with the extracted core, and a
        missing extraction fails.
      - listed in signoff/pending
+   * - R16
+     - A 10 uA to 1 mA step in 1 us into 100 pF dipped 198 mV at tt and 260
+       mV at ff_hot: the amplifier slews the gate at 0.3 V/us into the Miller
+       capacitor.
+     - serious
+     - A class-AB gate drive: two common-gate devices carry VOUT's slew
+       current from 20 pF each into GATE, and a pull-down boost, off at rest,
+       adds eight times the excess of a second path over a 1.5 uA threshold.
+       The Miller capacitor is 18 pF with a 4 kOhm nulling resistor. Three
+       attempts are in the design notes.
+     - step_undershoot and step_settling at every corner, both inputs
+   * - R17
+     - The load release overshot by up to 39%.
+     - serious
+     - The drive's PMOS half lifts the gate. Not enough: 116.5% at ff_hot
+       against 110% after three attempts (design notes).
+     - release_peak; listed in signoff/pending
+   * - R18
+     - The 45.5 degree worst margin had no room for wiring.
+     - serious
+     - A nulling resistor in series with the Miller capacitor; at least 53
+       degrees at every condition on the schematic. The drawn blocks are
+       simulated as extracted, and the routes between blocks keep estimated
+       loads in oveldo_core.
+     - phase_margin on the extracted core
+   * - R19
+     - At the minimum input VG sits on VIN, a lower mirror branch gives 0.63
+       uA for 1 uA, and rejection had 1.3 dB of margin.
+     - serious
+     - Rejection comes from loop gain: three quarters of the pass-current
+       copy now raise the amplifier's bias at 1 mA. The starved branch moves
+       middle_upper by about 10 mV and VG not at all, so it stays (design
+       notes).
+     - psrr at every corner; line_step_dip and line_step_peak (stretch)
+   * - R20
+     - The floor, not VOUT, sets VG in the 1.2 V range at tt and ss_cold.
+     - moderate
+     - None: a floor under 0.97 x 1.2 V at every corner is one VEB cold, and
+       one VEB reopened R1 at ss, 125 C. The R4 entry is corrected.
+     - dc prints VSD; zero_state_start
+   * - R21
+     - The amplifier's PMOS cascode bias is starved at 1 mA.
+     - serious
+     - Tried: cascode bias from a fixed reference current cost 6 to 9 dB of
+       rejection, and a shorter cascode diode left the mirror in triode at
+       rest. At the OUT levels that 1 mA gives, the block bench lost no gain
+       to the starved bias, so the tracking bias stays (design notes).
+     - open_loop_gain of the error_amp configuration; psrr
+   * - R22
+     - The inner loops are not measured, and the adaptive-bias loop was
+       called degenerative.
+     - moderate
+     - Break points brought out as port pairs (MILLER, SLEW, ADAPT against
+       IAMP) and a bench that opens each loop, with the drive forced to about
+       its slewing current. The note is corrected: the loop is weakly
+       regenerative.
+     - miller_loop, adaptive_loop, drive_loop, step_ringing
+   * - R23
+     - Settling and plateau figures could read a moving or oscillating output
+       as good.
+     - serious
+     - A final value must be flat (spread and drift under a tenth of the
+       band), windows start at least five filter time constants after their
+       event, and every averaging window fails on more than 1% of ripple.
+     - unit tests of meas
+   * - R24
+     - A 1 mA, 100 ns pulse into 10 pF at light load dipped the output to
+       53%.
+     - moderate
+     - Same drive as R16.
+     - pulse_dip and pulse_peak (stretch)
+   * - R25
+     - Brown-out recovery overshot to 112 to 118%.
+     - moderate
+     - Not yet repaired: the drive does not re-arm the soft start.
+     - brownout_peak (listed in signoff/pending) and brownout_recovery
+   * - R26
+     - SENSE left open drives the output to about 4.2 V.
+     - moderate
+     - A 1 kOhm res_high_po from VOUT to SENSE inside the divider, within the
+       measured loop.
+     - sense_open
+   * - R27
+     - Minor: npn base current across the stack filter, the start-up chain's
+       standing current, two DC states below the range, impact ionisation at
+       5.5 V.
+     - minor
+     - Recorded; no change.
+     - none
+   * - P1
+     - Planted faults stop being caught once a block is drawn.
+     - serious
+     - A fault on a drawn block patches its layout script and schematic alike
+       and is rebuilt with make layout.
+     - the sel_decode_inverted and input_pair_wrong_drain faults
+   * - P2
+     - VG cannot sit under VIN with its mirror saturated.
+     - serious
+     - As R19.
+     - psrr
+   * - P3
+     - Inner loops of a drawn block cannot be opened, and a class-AB loop
+       reads zero at rest.
+     - serious
+     - Break points are ports joined in oveldo_core; the drive is forced to
+       about its slewing current.
+     - miller_loop, adaptive_loop, drive_loop, step_ringing
+   * - P4
+     - A brown-out peak row passes on a regulator that never comes back.
+     - serious
+     - brownout_recovery beside brownout_peak.
+     - brownout_recovery
+   * - P5
+     - The extraction leaves out the wires between drawn blocks.
+     - serious
+     - oveldo_core keeps estimated loads on FB, GATE, VG, IAMP and VOUT.
+     - every row of the sign-off configuration
