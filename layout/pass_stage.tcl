@@ -30,8 +30,9 @@ box 0 0 0 0
 # One row of devices at the bottom, a channel of m3 tracks above it and the
 # capacitors and resistors above the channel. Device pins rise to their track on
 # m2; capacitor plates drop to theirs on m4 and resistor heads on m2.
-set nets {GND VIN VS GATE sense_drain ADAPT lift IBLEED VOUT drive_mirror bias_down
-          replica_down SLEW_DOWN bias_up replica_up SLEW_UP VG SLEW MILLER miller_mid}
+set nets {GND VIN GATE sense_drain ADAPT lift IBLEED VOUT drive_mirror bias_down
+          replica_down SLEW_DOWN bias_up replica_up SLEW_UP VG SLEW MILLER miller_mid
+          BOOST_DOWN boost_drain boost_mid BOOST_UP boost_drain_up boost_mid_up}
 set track_base 15.0
 set index 0
 foreach net $nets {
@@ -186,25 +187,34 @@ lassign [mim vgcap 0 2 3 28.86 28.86 VG GND] x top_vg
 lassign [mim miller [expr {$x + 4.0}] 3 4 27.42 27.45 miller_mid MILLER] x top_miller
 
 # Resistors
-# res_high_po strips in pairs joined at their top heads, so both ends of each
+# res_high_po strips joined in pairs at their top heads, so both ends of each
 # resistor face the channel. Four 0.35 um resistors of 2 x 50 um and the 1 um
-# nulling resistor of 2 x 6 um.
+# nulling resistor of 2 x 6 um. The boost resistors take 4 x 50 um each, their
+# middle strips also joined at the bottom heads; a dash marks a strip with no pin.
 set res_x [expr {$x + 4.0}]
 set res_y [expr {$upper + 1.0}]
-place res_high_po_0p35 degeneration $res_x $res_y l 50 nx 8
-for {set pair 0} {$pair < 4} {incr pair} {
-    set left [expr {$res_x + 0.615 + 2 * $pair * 0.83}]
+set strips {replica_down GND SLEW_DOWN GND VIN replica_up VIN SLEW_UP
+            BOOST_DOWN - - GND VIN - - BOOST_UP}
+place res_high_po_0p35 degeneration $res_x $res_y l 50 nx [llength $strips]
+for {set strip 0} {$strip < [llength $strips]} {incr strip 2} {
+    set left [expr {$res_x + 0.615 + $strip * 0.83}]
     rect metal1 $left [expr {$res_y + 52.59}] [expr {$left + 1.08}] [expr {$res_y + 54.695}]
 }
+foreach strip {9 13} {
+    set left [expr {$res_x + 0.615 + $strip * 0.83}]
+    rect metal1 $left [expr {$res_y + 0.595}] [expr {$left + 1.08}] [expr {$res_y + 2.7}]
+}
 set strip 0
-foreach net {replica_down GND SLEW_DOWN GND VS replica_up VS SLEW_UP} {
-    fall $net [expr {$res_x + 0.74 + 0.83 * $strip}] [expr {$res_y + 1.3}]
+foreach net $strips {
+    if {$net ne "-"} {
+        fall $net [expr {$res_x + 0.74 + 0.83 * $strip}] [expr {$res_y + 1.3}]
+    }
     incr strip
 }
 square mcon $res_x $res_y 0.085
 fall GND $res_x $res_y
 
-set null_x [expr {$res_x + 7.29 + 3.0}]
+set null_x [expr {$res_x + 0.83 * [llength $strips] + 0.65 + 3.0}]
 place res_high_po_0p69 nulling $null_x $res_y w 1 wmin 1 wmax 1 l 6 nx 2
 rect metal1 [expr {$null_x + 0.615}] [expr {$res_y + 8.59}] [expr {$null_x + 2.995}] [expr {$res_y + 10.695}]
 fall GATE [expr {$null_x + 1.065}] [expr {$res_y + 1.3}]
@@ -217,7 +227,9 @@ fall GND $null_x $res_y
 set window [list [expr {$res_x - 2.0}] [expr {$null_x + 3.61 + 2.0}]]
 set x [expr {$null_x + 3.61 + 4.0}]
 lassign [mim cdown $x 3 4 28.87 28.87 SLEW SLEW_DOWN] x top_down
-lassign [mim cup [expr {$x + 4.0}] 3 4 28.87 28.87 SLEW SLEW_UP] right top_up
+lassign [mim cup [expr {$x + 4.0}] 3 4 28.87 28.87 SLEW SLEW_UP] x top_up
+lassign [mim cboost_down [expr {$x + 4.0}] 2 3 28.86 28.86 SLEW BOOST_DOWN] x top_boost_down
+lassign [mim cboost_up [expr {$x + 4.0}] 5 4 27.28 27.28 SLEW BOOST_UP] right top_boost_up
 
 # Follower and pass device
 # The follower's sources and the pass sources share one m2 band across both
@@ -252,13 +264,11 @@ band pass 0 0 50 $band_low
 band pass 1 1 49 $band_high
 pin GATE {*}[gate_bar pass -1]
 pin sense_drain [stripe pass 51] [expr {[field pass top] - 0.3}]
-set vs_riser [expr {$pass_end + 1.4}]
-rect metal2 [stripe follower 0] [lindex $band_low 0] [expr {$vs_riser + 0.2}] [lindex $band_low 1]
+rect metal2 [stripe follower 0] [lindex $band_low 0] [expr {$pass_end + 0.13}] [lindex $band_low 1]
 foreach x [list $pass_x $pass_end] {
     square mcon $x 3.4 0.085
     via1 $x 3.4
 }
-rise VS $vs_riser [lindex $band_low 1]
 
 # Mirrors, gate lift and gate drive
 set x [expr {$pass_end + 4.0}]
@@ -276,14 +286,30 @@ set x [small drive_source p [expr {$x + 4.0}] 2 4 1 {VIN bias_down} drive_mirror
 set x [small replica_down n [expr {$x + 4.0}] 4 0.5 1 {replica_down bias_down} bias_down GND]
 set x [small down n [expr {$x + 3.0}] 4 0.5 1 {SLEW_DOWN GATE} bias_down GND]
 set x [small replica_up p [expr {$x + 4.0}] 8 0.5 1 {replica_up bias_up} bias_up replica_up]
-small up p [expr {$x + 4.0}] 8 0.5 1 {SLEW_UP GATE} bias_up SLEW_UP
+set x [small up p [expr {$x + 4.0}] 8 0.5 1 {SLEW_UP GATE} bias_up SLEW_UP]
+
+# Pull-down boost
+set x [small boost_down n [expr {$x + 4.0}] 2 0.5 1 {BOOST_DOWN boost_drain} bias_down GND]
+set x [small boost_pdiode p [expr {$x + 4.0}] 2 1 1 {VIN boost_drain} boost_drain VIN]
+set x [small boost_pmirror p [expr {$x + 4.0}] 2 1 1 {VIN boost_mid} boost_drain VIN]
+set x [small boost_threshold n [expr {$x + 4.0}] 3 4 1 {GND boost_mid} IBLEED GND]
+set x [small boost_ndiode n [expr {$x + 3.0}] 1 0.5 1 {GND boost_mid} boost_mid GND]
+set x [small boost_nmirror n [expr {$x + 3.0}] 4 0.5 2 {GND GATE} boost_mid GND]
+
+# Pull-up boost
+set x [small boost_up p [expr {$x + 4.0}] 4 0.5 1 {BOOST_UP boost_drain_up} bias_up BOOST_UP]
+set x [small boost_ndiode_up n [expr {$x + 4.0}] 1 1 1 {GND boost_drain_up} boost_drain_up GND]
+set x [small boost_nmirror_up n [expr {$x + 3.0}] 1 1 1 {GND boost_mid_up} boost_drain_up GND]
+set x [small boost_threshold_up p [expr {$x + 4.0}] 3 4 1 {VIN boost_mid_up} drive_mirror VIN]
+set x [small boost_pdiode_up p [expr {$x + 4.0}] 2 0.5 1 {VIN boost_mid_up} boost_mid_up VIN]
+set x [small boost_pmirror_up p [expr {$x + 4.0}] 8 0.5 6 {VIN GATE} boost_mid_up VIN]
 
 # Block guard ring
 # A p-tap ring on GND; each device keeps the generator's own ring as well.
 set left -4.0
 set bottom -4.0
-set right [expr {$right + 4.0}]
-set top [expr {max($top_vg, $top_miller, $top_down, $top_up) + 4.0}]
+set right [expr {max($right, $x) + 4.0}]
+set top [expr {max($top_vg, $top_miller, $top_down, $top_up, $top_boost_down, $top_boost_up) + 4.0}]
 foreach {x1 y1 x2 y2} [list $left $bottom $right $bottom $left $top $right $top \
                             $left $bottom $left $top $right $bottom $right $top] {
     rect psd [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
@@ -304,7 +330,7 @@ foreach net $nets {
 
 # Ports, in the schematic's order
 set ports {}
-foreach net {VIN VG GATE DRAIN MILLER VOUT SLEW SLEW_DOWN SLEW_UP IBLEED ADAPT GND} {
+foreach net {VIN VG GATE DRAIN MILLER VOUT SLEW SLEW_DOWN SLEW_UP BOOST_DOWN BOOST_UP IBLEED ADAPT GND} {
     if {$net eq "VIN"} {
         set x [stripe follower 3]
         lappend ports $net metal2 $x [expr {[lindex $band_high 0] + 1.0}]
