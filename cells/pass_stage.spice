@@ -77,20 +77,4 @@ xboost_pmirror boost_mid boost_drain VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=
 xboost_threshold boost_mid IBLEED GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 uA threshold
 xboost_ndiode boost_mid boost_mid GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xboost_nmirror GATE boost_mid GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; eight times the diode
-
-* estimated wire loads
-cwire_vs VS GND 100f
-cwire_gate GATE GND 20f
-cwire_vg VG GND 10f
-cwire_bias IBLEED GND 5f
-cwire_sense sense_drain GND 5f
-cwire_lift lift GND 5f
-cwire_miller miller_mid GND 10f
-cwire_slew_down SLEW_DOWN GND 10f
-cwire_slew_up SLEW_UP GND 10f
-cwire_bias_down bias_down GND 5f
-cwire_bias_up bias_up GND 5f
-cwire_boost_down BOOST_DOWN GND 5f
-cwire_boost_mid boost_mid GND 5f
-cwire_boost_drain boost_drain GND 5f
 .ends pass_stage

@@ -30,9 +30,9 @@ box 0 0 0 0
 # One row of devices at the bottom, a channel of m3 tracks above it and the
 # capacitors and resistors above the channel. Device pins rise to their track on
 # m2; capacitor plates drop to theirs on m4 and resistor heads on m2.
-set nets {GND VIN GATE sense_drain ADAPT lift IBLEED VOUT drive_mirror bias_down
+set nets {GND VIN VS GATE sense_drain ADAPT lift IBLEED VOUT drive_mirror bias_down
           replica_down SLEW_DOWN bias_up replica_up SLEW_UP VG SLEW MILLER miller_mid
-          BOOST_DOWN boost_drain boost_mid BOOST_UP boost_drain_up boost_mid_up}
+          BOOST_DOWN boost_drain boost_mid}
 set track_base 15.0
 set index 0
 foreach net $nets {
@@ -189,21 +189,19 @@ lassign [mim miller [expr {$x + 4.0}] 3 4 27.42 27.45 miller_mid MILLER] x top_m
 # Resistors
 # res_high_po strips joined in pairs at their top heads, so both ends of each
 # resistor face the channel. Four 0.35 um resistors of 2 x 50 um and the 1 um
-# nulling resistor of 2 x 6 um. The boost resistors take 4 x 50 um each, their
-# middle strips also joined at the bottom heads; a dash marks a strip with no pin.
+# nulling resistor of 2 x 6 um. The boost resistor takes 4 x 50 um, its middle
+# strips also joined at the bottom heads; a dash marks a strip with no pin.
 set res_x [expr {$x + 4.0}]
 set res_y [expr {$upper + 1.0}]
-set strips {replica_down GND SLEW_DOWN GND VIN replica_up VIN SLEW_UP
-            BOOST_DOWN - - GND VIN - - BOOST_UP}
+set strips {replica_down GND SLEW_DOWN GND VS replica_up VS SLEW_UP
+            BOOST_DOWN - - GND}
 place res_high_po_0p35 degeneration $res_x $res_y l 50 nx [llength $strips]
 for {set strip 0} {$strip < [llength $strips]} {incr strip 2} {
     set left [expr {$res_x + 0.615 + $strip * 0.83}]
     rect metal1 $left [expr {$res_y + 52.59}] [expr {$left + 1.08}] [expr {$res_y + 54.695}]
 }
-foreach strip {9 13} {
-    set left [expr {$res_x + 0.615 + $strip * 0.83}]
-    rect metal1 $left [expr {$res_y + 0.595}] [expr {$left + 1.08}] [expr {$res_y + 2.7}]
-}
+set left [expr {$res_x + 0.615 + 9 * 0.83}]
+rect metal1 $left [expr {$res_y + 0.595}] [expr {$left + 1.08}] [expr {$res_y + 2.7}]
 set strip 0
 foreach net $strips {
     if {$net ne "-"} {
@@ -228,8 +226,7 @@ set window [list [expr {$res_x - 2.0}] [expr {$null_x + 3.61 + 2.0}]]
 set x [expr {$null_x + 3.61 + 4.0}]
 lassign [mim cdown $x 3 4 28.87 28.87 SLEW SLEW_DOWN] x top_down
 lassign [mim cup [expr {$x + 4.0}] 3 4 28.87 28.87 SLEW SLEW_UP] x top_up
-lassign [mim cboost_down [expr {$x + 4.0}] 2 3 28.86 28.86 SLEW BOOST_DOWN] x top_boost_down
-lassign [mim cboost_up [expr {$x + 4.0}] 5 4 27.28 27.28 SLEW BOOST_UP] right top_boost_up
+lassign [mim cboost_down [expr {$x + 4.0}] 2 3 28.86 28.86 SLEW BOOST_DOWN] right top_boost_down
 
 # Follower and pass device
 # The follower's sources and the pass sources share one m2 band across both
@@ -264,11 +261,13 @@ band pass 0 0 50 $band_low
 band pass 1 1 49 $band_high
 pin GATE {*}[gate_bar pass -1]
 pin sense_drain [stripe pass 51] [expr {[field pass top] - 0.3}]
-rect metal2 [stripe follower 0] [lindex $band_low 0] [expr {$pass_end + 0.13}] [lindex $band_low 1]
+set vs_riser [expr {$pass_end + 1.4}]
+rect metal2 [stripe follower 0] [lindex $band_low 0] [expr {$vs_riser + 0.2}] [lindex $band_low 1]
 foreach x [list $pass_x $pass_end] {
     square mcon $x 3.4 0.085
     via1 $x 3.4
 }
+rise VS $vs_riser [lindex $band_low 1]
 
 # Mirrors, gate lift and gate drive
 set x [expr {$pass_end + 4.0}]
@@ -296,20 +295,12 @@ set x [small boost_threshold n [expr {$x + 4.0}] 3 4 1 {GND boost_mid} IBLEED GN
 set x [small boost_ndiode n [expr {$x + 3.0}] 1 0.5 1 {GND boost_mid} boost_mid GND]
 set x [small boost_nmirror n [expr {$x + 3.0}] 4 0.5 2 {GND GATE} boost_mid GND]
 
-# Pull-up boost
-set x [small boost_up p [expr {$x + 4.0}] 4 0.5 1 {BOOST_UP boost_drain_up} bias_up BOOST_UP]
-set x [small boost_ndiode_up n [expr {$x + 4.0}] 1 1 1 {GND boost_drain_up} boost_drain_up GND]
-set x [small boost_nmirror_up n [expr {$x + 3.0}] 1 1 1 {GND boost_mid_up} boost_drain_up GND]
-set x [small boost_threshold_up p [expr {$x + 4.0}] 3 4 1 {VIN boost_mid_up} drive_mirror VIN]
-set x [small boost_pdiode_up p [expr {$x + 4.0}] 2 0.5 1 {VIN boost_mid_up} boost_mid_up VIN]
-set x [small boost_pmirror_up p [expr {$x + 4.0}] 8 0.5 6 {VIN GATE} boost_mid_up VIN]
-
 # Block guard ring
 # A p-tap ring on GND; each device keeps the generator's own ring as well.
 set left -4.0
 set bottom -4.0
 set right [expr {max($right, $x) + 4.0}]
-set top [expr {max($top_vg, $top_miller, $top_down, $top_up, $top_boost_down, $top_boost_up) + 4.0}]
+set top [expr {max($top_vg, $top_miller, $top_down, $top_up, $top_boost_down) + 4.0}]
 foreach {x1 y1 x2 y2} [list $left $bottom $right $bottom $left $top $right $top \
                             $left $bottom $left $top $right $bottom $right $top] {
     rect psd [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
@@ -330,7 +321,7 @@ foreach net $nets {
 
 # Ports, in the schematic's order
 set ports {}
-foreach net {VIN VG GATE DRAIN MILLER VOUT SLEW SLEW_DOWN SLEW_UP BOOST_DOWN BOOST_UP IBLEED ADAPT GND} {
+foreach net {VIN VG GATE DRAIN MILLER VOUT SLEW SLEW_DOWN SLEW_UP BOOST_DOWN IBLEED ADAPT GND} {
     if {$net eq "VIN"} {
         set x [stripe follower 3]
         lappend ports $net metal2 $x [expr {[lindex $band_high 0] + 1.0}]
