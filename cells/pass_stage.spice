@@ -16,8 +16,9 @@ xpass DRAIN GATE VS VS sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=50 ad=72.5 as
 * with the 40 pF of the gate drive below, splits the amplifier pole from the output pole
 * down to the bleed alone with 100 pF
 xmiller miller_mid MILLER sky130_fd_pr__cap_mim_m3_1 w=95 l=95
-* about 4 kOhm in series puts a zero near 2 MHz, above 1/gm of the pass at the bleed alone
-xnulling GATE miller_mid GND sky130_fd_pr__res_high_po w=1 l=12
+* about 2 kOhm in series puts a zero near 4 MHz, above 1/gm of the pass at the bleed alone
+* A larger resistor cost the Miller loop its margin at 1 mA and 10 pF, where it crosses near 50 MHz.
+xnulling GATE miller_mid GND sky130_fd_pr__res_high_po w=1 l=6
 
 * adaptive bias: one pass finger carries 1/50 of the pass current and three quarters of it is
 * drawn from the amplifier's bias input, so the amplifier's currents and bandwidth rise with

@@ -189,7 +189,7 @@ lassign [mim miller [expr {$x + 4.0}] 3 4 27.42 27.45 miller_mid MILLER] x top_m
 # Resistors
 # res_high_po strips joined in pairs at their top heads, so both ends of each
 # resistor face the channel. Four 0.35 um resistors of 2 x 50 um and the 1 um
-# nulling resistor of 2 x 6 um. The boost resistor takes 4 x 50 um, its middle
+# nulling resistor of 2 x 3 um. The boost resistor takes 4 x 50 um, its middle
 # strips also joined at the bottom heads; a dash marks a strip with no pin.
 set res_x [expr {$x + 4.0}]
 set res_y [expr {$upper + 1.0}]
@@ -213,8 +213,8 @@ square mcon $res_x $res_y 0.085
 fall GND $res_x $res_y
 
 set null_x [expr {$res_x + 0.83 * [llength $strips] + 0.65 + 3.0}]
-place res_high_po_0p69 nulling $null_x $res_y w 1 wmin 1 wmax 1 l 6 nx 2
-rect metal1 [expr {$null_x + 0.615}] [expr {$res_y + 8.59}] [expr {$null_x + 2.995}] [expr {$res_y + 10.695}]
+place res_high_po_0p69 nulling $null_x $res_y w 1 wmin 1 wmax 1 l 3 nx 2
+rect metal1 [expr {$null_x + 0.615}] [expr {$res_y + 5.59}] [expr {$null_x + 2.995}] [expr {$res_y + 7.695}]
 fall GATE [expr {$null_x + 1.065}] [expr {$res_y + 1.3}]
 fall miller_mid [expr {$null_x + 2.545}] [expr {$res_y + 1.3}]
 square mcon $null_x $res_y 0.085
