@@ -71,6 +71,12 @@ Manifest keys by bench
    * - loop
      - ``file_v file_i nominal vin load cl vout_op``
      - ``v(x)``, ``i(vprobe)``
+   * - inner_loops
+     - ``loop file_v file_i nominal vin load cl vout_op ref_op``
+     - ``v(x_LOOP)``, ``i(vprobe_LOOP)`` for LOOP of ``miller``, ``adaptive``, ``drive``
+   * - sense_open
+     - ``file nominal vin load t0 t1``
+     - ``v(vout)``
    * - psrr
      - ``file nominal vin load cl vout_op use``
      - ``v(vout)``, ``v(vdd)``
@@ -95,6 +101,11 @@ Manifest keys by bench
    * - line_transient, ``kind=line_step``
      - ``file nominal kind vin load tau t_on t_up t_down``
      - ``v(vout)``
+
+The inner-loop deck holds three regulators, each with one loop opened at a
+port pair that oveldo_core joins, and writes the three probes of one
+condition into one pair of files. A line's ``loop`` key names the columns it
+reads. The sense_open bench is read by the regulate measurement.
 
 The loop deck breaks the loop with ``vprobe x drain dc 0 ac {tv}`` and
 ``iprobe 0 x dc 0 ac {ti}``; ``file_v`` holds the run with ``tv=1 ti=0`` and

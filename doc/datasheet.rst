@@ -3,8 +3,9 @@ oveldo datasheet
 
 oveldo is a capacitor-less linear regulator for SKY130. A strap pin selects
 1.2 V or 1.8 V, the load runs from 0 to 1 mA with 10 to 100 pF, and no
-external capacitor is needed. This page covers the first cut, which exists as
-a schematic only. Every figure names its source, and all of them are
+external capacitor is needed. This page still covers the first cut, as it
+stood before the class-AB gate drive and the drawn core; the README gives the
+current design's figures, and this page is rewritten with the model's. Every figure names its source, and all of them are
 schematic figures from one run::
 
     signoff run signoff/oveldo.toml     (commit 9f0e8d8, 2026-12-25)

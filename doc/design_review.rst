@@ -151,10 +151,11 @@ locked limits it includes).
      - The binding rows run on schematics only, although they must hold after
        extraction.
      - serious
-     - Not built yet: the core is not drawn. Once it is, every binding row and
-       the model comparison run on oveldo with the extracted core, and a
-       missing extraction fails.
-     - listed in signoff/pending
+     - The core is drawn, and every row of the sign-off configuration
+       simulates error_amp, pass_stage and feedback_divider as their C-only
+       extractions; a missing layout fails. The model comparison waits for
+       the model.
+     - every row; model_agreement is listed in signoff/pending
    * - R16
      - A 10 uA to 1 mA step in 1 us into 100 pF dipped 198 mV at tt and 260
        mV at ff_hot: the amplifier slews the gate at 0.3 V/us into the Miller

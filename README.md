@@ -2,7 +2,7 @@
 
 oveldo is a capacitor-less linear regulator for a SKY130 power-management chip. It gives 1.2 V (SEL low, 2.5 to 5.0 V in) or 1.8 V (SEL high, 3.0 to 5.0 V in) at 0 to 1 mA, stable with 10 to 100 pF of load and no external capacitor, from -40 to 125 C. A native 5 V NMOS follower pre-regulates the source of the PMOS pass device, and its gate rides a bipolar stack two emitter-base drops above the output. Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice and judged by `signoff`.
 
-This is the first cut: the whole regulator on transistors, at schematic level. The core is not drawn yet, so no figure below comes from an extracted layout.
+The core (error_amp, pass_stage and feedback_divider) is drawn, one short Magic script a block, and every row simulates it as its C-only extraction; the current reference and the gate bias are simulated as schematics. A class-AB gate drive carries the output's slew current into the pass gate, so the loop needs no external capacitor and the load step stays within its limit.
 
 ## Block diagram
 
@@ -13,13 +13,23 @@ bias_reference  gate_bias          error_amp                      pass_stage
 beta loop with  cascode mirror     FB ──► (+)  recycling          native follower ── VS
 stack diode,    npn max(VOUT, 2VEB) VREF ► RC ► (−) folded          │
 start-up        3 pnp followers ── VG ───────────────────────────►  pass PMOS ─┬── DRAIN = VOUT
-IAMP IGATE      RC from VOUT        │      cascode ── GATE ──────►  28 pF Miller to DRAIN
-IBLEED                              │                               copy of the pass current
-                                    │                               ── adaptive bias ─► IAMP
+IAMP IGATE      RC from VOUT        │      cascode ── GATE ──────►  18 pF Miller + 2 kOhm to DRAIN
+IBLEED                              │                    ▲          copy of the pass current
+                                    │                    │          ── adaptive bias ─► IAMP
+                                    │                    └───────── class-AB drive from VOUT:
+                                    │                               2 x 20 pF common-gate pair,
+                                    │                               pull-down boost over a threshold
                                     │                               10 uA bleed
-                           feedback_divider ◄── SENSE ◄──────────────────────┘
+                           feedback_divider ◄── SENSE ◄── 1 kOhm ── VOUT
                            6 x 25 kOhm res_high_po, SEL picks 3/6 or 2/6
 ```
+
+| block | drawn | area (um²) |
+|---|---|---|
+| error_amp | yes, doc/plots/error_amp_layout.png | AREA_AMP |
+| pass_stage | yes, doc/plots/pass_stage_layout.png | AREA_PASS |
+| feedback_divider | yes, doc/plots/feedback_divider_layout.png | AREA_DIV |
+| bias_reference, gate_bias | no (outside the core) | |
 
 ## Results
 
@@ -63,7 +73,7 @@ make sim      # the regulate bench at tt, both ranges
 make check    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs what is missing and calls `make check`. A whole `signoff run` takes about 3 minutes on 8 cores.
+`.ci/run` installs what is missing and calls `make check`, which builds the layouts first. The whole check takes about 12 minutes on 8 cores.
 
 Other targets: `make plots` redraws the datasheet's plots from typical-corner runs (tools/plots.py), `make crossings` runs the short benches at the crossings of the specification's ranges (not part of CI), and `make corners` writes the corner headers that the plain-ngspice block bench in benches/blocks uses. `make layout` writes each drawn block's GDS to build/layout from its Magic script (`make signoff` runs it first), and `make layout_plots` redraws the layout pictures in doc/plots (tools/layout_png.py).
 
@@ -75,10 +85,10 @@ Other targets: `make plots` redraws the datasheet's plots from typical-corner ru
 | layout | one Magic script a drawn block, drawing it with the kit's device generators |
 | benches | ngspice decks, one a bench; they write records and a manifest (doc/bench_data.rst) |
 | meas | the Python measurements that turn records into figures, run as each bench's post script |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| signoff | the sign-off configurations (the regulator and each drawn block), the locked limits and the pending list |
 | tests | unit tests of the measurements, planted faults (tests/faults) |
 | doc | datasheet, design notes, design review, bench data, plots |
 
 ## Use
 
-SENSE must be tied to VOUT at the load. Left open, the divider pulls FB to ground and the output rises towards VIN (the design review puts it near VIN - 0.7 V; no bench runs this case). SEL is a static strap: GND for 1.2 V, VIN for 1.8 V. An internal keeper is meant to hold an open SEL low, but no bench has run with SEL open yet.
+SENSE must be tied to VOUT at the load. Left open, a 1 kOhm resistor inside the divider keeps it on VOUT, and the output stays within 1.5 % of nominal (row sense_open). SEL is a static strap: GND for 1.2 V, VIN for 1.8 V. An internal keeper is meant to hold an open SEL low, but no bench has run with SEL open yet.
