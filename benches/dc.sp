@@ -25,9 +25,9 @@ iload vout 0 pwl(0 0 130u 0 131u 1m 350u 1m 351u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xdut.xcore.gate) v(xdut.xcore.xpass.vs)
+save v(vout) v(xdut.xcore.gate) v(xdut.xcore.xpass.vs) v(xdut.xcore.xamp.fold) v(xdut.xcore.xamp.source_right)
 tran 100n 510u uic
-wrdata dc.txt v(vout) v(xdut.xcore.gate) v(xdut.xcore.xpass.vs)
+wrdata dc.txt v(vout) v(xdut.xcore.gate) v(xdut.xcore.xpass.vs) v(xdut.xcore.xamp.fold) v(xdut.xcore.xamp.source_right)
 let nominal = 1.2 + 0.6*sel_value
 let vmin = 2.5 + 0.5*sel_value
 echo "file=dc.txt nominal=$&nominal vin=$&vmin load=0 vref=0.6 t0=110e-6 t1=130e-6" > dc.manifest

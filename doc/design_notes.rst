@@ -310,7 +310,12 @@ bench with IAMP at 17 uA, about what 1 mA gives, showed no gain lost to the
 first cut's diode wherever OUT sits in operation (61 to 86 dB for OUT from
 0.5 V to 1.5 V at 3.0 V in). The gain limit at 1 mA is the NMOS side near
 the output floor (23 to 36 dB at OUT = 0.2 V), not the PMOS cascode, so the
-first cut's 1 um by 8 um diode stays.
+first cut's 1 um by 8 um diode stays. The dc bench prints the output-side
+headroom at each plateau. At 1 mA, ss_cold, 3.0 V, 1.8 V range, on the
+extracted amplifier: folding sink 0.16 V, NMOS cascode 0.81 V, PMOS cascode
+0.98 V and output mirror 1.05 V. It prints these voltages, not the margin to
+each device's saturation voltage, because the extracted devices are renumbered
+and their operating-point quantities cannot be read by name.
 
 Class-AB gate drive
 -------------------

@@ -203,7 +203,8 @@ locked limits it includes).
        rejection, and a shorter cascode diode left the mirror in triode at
        rest. At the OUT levels that 1 mA gives, the block bench lost no gain
        to the starved bias, so the tracking bias stays (design notes).
-     - open_loop_gain of the error_amp configuration; psrr
+     - open_loop_gain of the error_amp configuration; psrr; dc prints the
+       output-side headroom at every plateau
    * - R22
      - The inner loops are not measured, and the adaptive-bias loop was
        called degenerative.

@@ -86,25 +86,31 @@ def loop_gain_problem(gain):
     return None
 
 
+def probe_gain(line, voltage, current):
+    """Frequencies and loop gain of one line's pair of probe runs, read from the named columns."""
+    voltage_run = line.record("file_v", "frequency")
+    current_run = line.record("file_i", "frequency")
+    frequency = voltage_run.x
+    if len(frequency) != len(current_run.x) or not np.allclose(frequency, current_run.x, rtol=1e-6, atol=0):
+        raise MeasError(f"{voltage_run.path} and {current_run.path} do not share their frequencies")
+    gain = loop_gain(
+        voltage_run.column(voltage, complex_values=True),
+        voltage_run.column(current, complex_values=True),
+        current_run.column(voltage, complex_values=True),
+        current_run.column(current, complex_values=True),
+    )
+    if not np.all(np.isfinite(gain)):
+        raise MeasError(f"{voltage_run.path}: loop gain is not finite at some frequency")
+    return frequency, gain
+
+
 def loop(manifest, report):
     results = []
     for line in manifest.lines:
         # condition keys
         for key in ("vin", "load", "cl"):
             line.value(key)
-        voltage_run = line.record("file_v", "frequency")
-        current_run = line.record("file_i", "frequency")
-        frequency = voltage_run.x
-        if len(frequency) != len(current_run.x) or not np.allclose(frequency, current_run.x, rtol=1e-6, atol=0):
-            raise MeasError(f"{voltage_run.path} and {current_run.path} do not share their frequencies")
-        gain = loop_gain(
-            voltage_run.column("v(x)", complex_values=True),
-            voltage_run.column("i(vprobe)", complex_values=True),
-            current_run.column("v(x)", complex_values=True),
-            current_run.column("i(vprobe)", complex_values=True),
-        )
-        if not np.all(np.isfinite(gain)):
-            raise MeasError(f"{voltage_run.path}: loop gain is not finite at some frequency")
+        frequency, gain = probe_gain(line, "v(x)", "i(vprobe)")
 
         label = f"condition {line.label('vin', 'load', 'cl')}"
         problem = operating_point_problem(line) or loop_gain_problem(gain)
@@ -172,22 +178,10 @@ def inner_loops(manifest, report):
         for key in ("vin", "load", "cl"):
             line.value(key)
         name = line.choice("loop", INNER_LOOPS)
-        voltage_run = line.record("file_v", "frequency")
-        current_run = line.record("file_i", "frequency")
-        frequency = voltage_run.x
-        if len(frequency) != len(current_run.x) or not np.allclose(frequency, current_run.x, rtol=1e-6, atol=0):
-            raise MeasError(f"{voltage_run.path} and {current_run.path} do not share their frequencies")
-        gain = loop_gain(
-            voltage_run.column(f"v(x_{name})", complex_values=True),
-            voltage_run.column(f"i(vprobe_{name})", complex_values=True),
-            current_run.column(f"v(x_{name})", complex_values=True),
-            current_run.column(f"i(vprobe_{name})", complex_values=True),
-        )
-        if not np.all(np.isfinite(gain)):
-            raise MeasError(f"{voltage_run.path}: {name} loop gain is not finite at some frequency")
+        frequency, gain = probe_gain(line, f"v(x_{name})", f"i(vprobe_{name})")
         peak = float(np.abs(gain).max())
         if peak < SMALLEST_LOOP_GAIN:
-            raise MeasError(f"{voltage_run.path}: {name} loop gain peaks at {peak:.3g}, the break carries no loop")
+            raise MeasError(f"{line.where()}: {name} loop gain peaks at {peak:.3g}, the break carries no loop")
 
         label = f"{name} loop {line.label('vin', 'load', 'cl')}"
         problem = operating_point_problem(line)
@@ -206,7 +200,7 @@ def inner_loops(manifest, report):
             continue
         margin, crossover = distance_margin(frequency, gain)
         if margin is None:
-            raise MeasError(f"{voltage_run.path}: {name} loop gain peaks above 1 but never crosses it")
+            raise MeasError(f"{line.where()}: {name} loop gain peaks above 1 but never crosses it")
         margins_by_loop[name].append(margin)
         report.info(f"{label}: peak {peak_db:.4g} dB, margin {margin:.4g} deg at {crossover:.4g} Hz")
 

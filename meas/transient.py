@@ -116,12 +116,16 @@ class Plateau:
         self.ripple_problem = level.ripple_problem(self.nominal)
         self.gate = Level(record, record.column("v(xdut.xcore.gate)"), start, end, "t0..t1").mean
         self.source = Level(record, record.column("v(xdut.xcore.xpass.vs)"), start, end, "t0..t1").mean
+        self.fold = Level(record, record.column("v(xdut.xcore.xamp.fold)"), start, end, "t0..t1").mean
+        self.mirror = Level(record, record.column("v(xdut.xcore.xamp.source_right)"), start, end, "t0..t1").mean
 
     def describe(self):
         return (
             f"plateau {self.line.label('vin', 'load', 'vref')}: vout {self.vout:.6g} V, gate {self.gate:.6g} V, "
             f"VSD {self.source - self.vout:.4g} V, VSG {self.source - self.gate:.4g} V, "
-            f"ripple {self.ripple * 1000:.4g} mV"
+            f"ripple {self.ripple * 1000:.4g} mV; amplifier output side: folding sink VDS {self.fold:.4g} V, "
+            f"NMOS cascode VDS {self.gate - self.fold:.4g} V, PMOS cascode VSD {self.mirror - self.gate:.4g} V, "
+            f"mirror VSD {self.vin - self.mirror:.4g} V"
         )
 
 

@@ -122,3 +122,12 @@ def test_inner_loops_missing_column_fails(tmp_path):
     text = (tmp_path / "v0.txt").read_text().replace("v(x_drive)", "v(x_other)")
     (tmp_path / "v0.txt").write_text(text)
     assert "no column v(x_drive)" in fails("inner_loops", tmp_path)
+
+
+def test_inner_loops_gain_above_one_everywhere_fails(tmp_path):
+    # |T| above 1 over the whole sweep has no crossing to read a margin at
+    frequency = sweep(1e-3, 1e10, 40)
+    good = poles(frequency, 10, 1e5, 1e8)
+    flat = np.full(frequency.shape, 3.0 + 0j)
+    inner_case(tmp_path, {"miller": [good], "adaptive": [good], "drive": [flat]}, frequency)
+    assert "never crosses" in fails("inner_loops", tmp_path)

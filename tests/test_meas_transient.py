@@ -81,8 +81,25 @@ def dc_case(directory, plateaus, nominal=1.2, ripple=None):
             {"file": "dc.txt", "nominal": nominal, "vin": vin, "load": load, "vref": vref,
              "t0": start + 5 * US, "t1": start + 14 * US}
         )
-    write_record(directory / "dc.txt", "time", time, {"v(vout)": vout, "v(xdut.xcore.gate)": gate, "v(xdut.xcore.xpass.vs)": source})
+    # amplifier nodes: folding node at 0.1 V, output mirror 0.3 V under the input
+    fold = np.full_like(time, 0.1)
+    mirror = source - 0.3
+    write_record(directory / "dc.txt", "time", time, {"v(vout)": vout, "v(xdut.xcore.gate)": gate,
+                                                      "v(xdut.xcore.xpass.vs)": source,
+                                                      "v(xdut.xcore.xamp.fold)": fold,
+                                                      "v(xdut.xcore.xamp.source_right)": mirror})
     write_manifest(directory, "dc", lines)
+
+
+def test_dc_prints_amplifier_headroom(tmp_path):
+    dc_case(tmp_path, DC_PLATEAUS)
+    _, output, _ = run_meas("dc", tmp_path)
+    # vin 5.0 at 1 mA: gate 3.9 V, so the NMOS cascode has 3.8 V and the PMOS cascode 0.8 V
+    line = next(text for text in output.splitlines() if "vin=5.0 load=0.001 vref=0.6" in text)
+    assert "folding sink VDS 0.1 V" in line
+    assert "NMOS cascode VDS 3.8 V" in line
+    assert "PMOS cascode VSD 0.8 V" in line
+    assert "mirror VSD 0.3 V" in line
 
 
 @pytest.mark.parametrize("order", [1, -1])
