@@ -361,7 +361,8 @@ This mechanism's attempts are counted afresh.
    sinks eight times as much from GATE. Supply ripple never crosses the
    threshold, so rejection and loop margins are those of attempt 1. The
    undershoot at ff_hot fell to 118.9 mV (1.2 V range), under the 130 mV aimed
-   at for wiring. A matching pull-up boost on VS left the release peak at
+   at for wiring; with the 2 kOhm nulling resistor that the extraction later
+   asked for (next entry) it is 127.3 mV. A matching pull-up boost on VS left the release peak at
    116.5 %, for the same reason as attempt 2, and was left out. With both
    boosts on VIN the release peak was 109.5 % at ff_hot but the loop bench
    failed as in attempt 2, and supply rejection at ff_hot fell to 29 dB.
@@ -411,3 +412,15 @@ up to 1.44 V across it at 5.0 V. A floor under 0.97 x 1.2 V at every corner
 would be one VEB at -40 C, and one VEB let a 1 mA current load hold VOUT near
 zero at ss, 125 C (see A second operating point at ss, 125 C). The floor
 stays. The extra VSD costs only headroom at inputs well above the minimum.
+
+Miller loop on the extracted core
+---------------------------------
+
+The first whole run with the drawn core read a Miller-loop margin of 40.1
+degrees at ss_cold, 3.0 V, 1 mA, 10 pF (1.8 V range), against 48.6 on the
+schematic. At 1 mA and 10 pF that loop crosses near 50 MHz, and the nulling
+resistor with the gate's capacitance (112 fF of extracted wiring on GATE
+against the 20 fF estimate) adds a pole close to it. 3 kOhm gave 48.2 degrees
+there; 2 kOhm (1 um by 6 um) gives 57.4 degrees, while the main loop's worst
+margin went from 58.6 to 55.0 degrees and the undershoot at ff_hot from 115.9
+to 127.3 mV.
