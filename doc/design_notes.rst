@@ -276,6 +276,11 @@ where it differs from those two: an extra loop, rejection and load-step input,
 an extra dc plateau at 1 mA and an extra start-up ramp. The quiescent bench
 ramps to vdd, which is 3.3 V at tt, the only corner of its row.
 
+The brown-out and line-step rows met the same refusal in their first whole
+run: their deck swings the input between fixed levels and never uses {vdd}.
+Those rows now say so in their reason, because the corner's own input plays
+no part in them.
+
 Phase margin with room for wiring
 ---------------------------------
 

@@ -33,7 +33,7 @@ IBLEED                              │                    ▲          copy of 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/oveldo.toml` in `bash .ci/run` on a clean clone of commit 255adee on 2026-12-25, with the drawn core (error_amp, pass_stage, feedback_divider) simulated as its C-only extraction and the current reference and gate bias as schematics. signoff's own table calls such a mixed run "on the schematic". Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V / 3.0 V, -40 C, passives high) and ff_hot (ff, 5.0 V, 125 C, passives low), and each bench also runs at the range's minimum input and at 5.0 V. Worst values are over both ranges. The run's verdict was SIGNOFF OPEN: every failure stands on the pending list. The drawn blocks' own configurations ended SIGNOFF PASS (DRC, LVS, extraction and one row each).
+Every figure below comes from `signoff run signoff/oveldo.toml` in `bash .ci/run` on a clean clone of commit 255adee on 2026-12-25 (the same run on commit ee0a1ac, whose changes after it are documentation, the dc bench's printed headroom and the loop measurement's refactoring, gave the same table), with the drawn core (error_amp, pass_stage, feedback_divider) simulated as its C-only extraction and the current reference and gate bias as schematics. signoff's own table calls such a mixed run "on the schematic". Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V / 3.0 V, -40 C, passives high) and ff_hot (ff, 5.0 V, 125 C, passives low), and each bench also runs at the range's minimum input and at 5.0 V. Worst values are over both ranges. The run's verdict was SIGNOFF OPEN: every failure stands on the pending list. The drawn blocks' own configurations ended SIGNOFF PASS (DRC, LVS, extraction and one row each).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
