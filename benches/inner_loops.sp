@@ -43,8 +43,7 @@ iload_a vout_a 0 {load}
 * gate-drive loop: the drive capacitors' end apart from VOUT
 * The drive's common-gate devices carry {force} more than their standing current, about
 * what they carry while slewing, because at rest they read a smaller loop gain. The boost
-* is not forced: pushed past its threshold at DC, its gain of eight took the output out
-* of regulation at light load, so step_ringing bounds it in a real step instead.
+* is off at rest, as here; the boost_loop bench measures this loop with it conveying.
 rsupply_d supply vdd_d 1
 rreference_d reference vref_d 10k
 rstrap_high_d vdd_d sel_d {sel > 0.5 ? 1 : 1e12}

@@ -22,6 +22,11 @@ xm5 mirror_drain pgate VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=2.9 as=
 xm5c sink_gate cascode mirror_drain VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ L=5 keeps impact ionization low at 5 V, 125 C
 xm6 sink_gate sink_gate GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ two units of the output finger; L=16 for output resistance
 
+* Supply-step hold
+* On a 1 us input edge the diode gates lagged VIN by up to 0.2 V (pgate) and 1 V (cascode),
+* so every mirrored current surged while the input rose and the pass gate was pulled down.
+xcpgate VIN pgate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, ten times the gate node's capacitance to ground
+xccascode VIN cascode sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF across the 0.2 uA cascode diode
 * Cascode bias
 xm7 cascode cascode VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long: leaves about 0.4 V across xm5 and xm9a/b
 xm8 cascode stack_mid GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.4x xm1b, 0.2 uA

@@ -33,9 +33,11 @@ xliftsink lift sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 
 xliftref lift lift VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlift GATE lift VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VG hold-off, 10 pF
-* VG rises at 0.2 V/us at power-up, so the amplifier takes the pass gate before the follower lifts VS
-xvgcap VG GND sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+* VG hold-off, 20 pF
+* VG rises at 0.1 V/us (2 uA) at power-up and after a brown-out, where it had been held
+* at the input: the amplifier then takes the pass gate before the follower lifts VS.
+* 10 pF let VS rise 0.6 V within 2 us of the input's return, 115 % at the output.
+xvgcap VG GND sky130_fd_pr__cap_mim_m3_1 w=99.98 l=99.98
 
 * bleed mirror, 1 uA in, 10 uA out
 * L=4 keeps the ratio within a few percent over VOUT from 1 to 2 V
@@ -68,8 +70,9 @@ xcup SLEW SLEW_UP sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * pull-down boost, off at rest
 * A second NMOS common-gate device with 0.5 uA of standing current feeds a mirror that
 * first meets a 1.5 uA threshold, so nothing reaches GATE until VOUT falls at about
-* 0.1 V/us. Past it the excess reaches GATE eight times over. Supply ripple stays far
-* under the threshold, so the boost leaves the small-signal loop alone.
+* 0.1 V/us. Past it the excess reaches GATE four times over. Supply ripple stays far
+* under the threshold, so the boost leaves the small-signal loop alone. Eight times over
+* left its own loop 21 degrees of margin while conveying.
 xcboost_down SLEW BOOST_DOWN sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 ; 10 pF
 xboost_down boost_drain bias_down BOOST_DOWN GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrboost_down BOOST_DOWN GND GND sky130_fd_pr__res_high_po w=0.35 l=200
@@ -77,5 +80,5 @@ xboost_pdiode boost_drain boost_drain VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l
 xboost_pmirror boost_mid boost_drain VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xboost_threshold boost_mid IBLEED GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 uA threshold
 xboost_ndiode boost_mid boost_mid GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xboost_nmirror GATE boost_mid GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; eight times the diode
+xboost_nmirror GATE boost_mid GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four times the diode
 .ends pass_stage

@@ -74,6 +74,9 @@ Manifest keys by bench
    * - inner_loops
      - ``loop file_v file_i nominal vin load cl vout_op ref_op``
      - ``v(x_LOOP)``, ``i(vprobe_LOOP)`` for LOOP of ``miller``, ``adaptive``, ``drive``
+   * - boost_loop
+     - ``loop file_v file_i nominal vin load cl vout_op ref_op return_current``
+     - ``v(x_boost)``, ``i(vprobe_boost)``
    * - sense_open
      - ``file nominal vin load t0 t1``
      - ``v(vout)``

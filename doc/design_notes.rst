@@ -363,7 +363,8 @@ This mechanism's attempts are counted afresh.
 3. A pull-down boost that is off at rest. A second common-gate NMOS with
    0.5 uA of standing current and its own 10 pF feeds a PMOS mirror that first
    meets a 1.5 uA threshold sink; only the excess reaches an NMOS mirror that
-   sinks eight times as much from GATE. Supply ripple never crosses the
+   sinks eight times as much from GATE (later four times, see The pull-down
+   boost's own loop). Supply ripple never crosses the
    threshold, so rejection and loop margins are those of attempt 1. The
    undershoot at ff_hot fell to 118.9 mV (1.2 V range), under the 130 mV aimed
    at for wiring; with the 2 kOhm nulling resistor that the extraction later
@@ -389,11 +390,8 @@ found). The bench therefore reads the margin as the angle between T and -1 at
 every crossing of |T| = 1, rising or falling, and prints 180 degrees where
 |T| stays under 1. At its standing current the drive conveys less than while
 slewing, so the bench forces 10 uA more through each common-gate device. The
-pull-down boost is not forced: forced past its threshold at DC, its gain of
-eight took the output out of regulation at light load (1.27 V and 1.35 V at
-3.3 V and 5.0 V, tt), even with the nominal excess returned to GATE by a
-source. Its loop is not measured in small signal. The row step_ringing bounds
-its effect in a real step.
+pull-down boost is off at rest there; its loop, with the boost conveying, has a
+bench of its own (see The pull-down boost's own loop).
 
 Gate-bias mirror at the minimum input
 -------------------------------------
@@ -429,3 +427,53 @@ against the 20 fF estimate) adds a pole close to it. 3 kOhm gave 48.2 degrees
 there; 2 kOhm (1 um by 6 um) gives 57.4 degrees, while the main loop's worst
 margin went from 58.6 to 55.0 degrees and the undershoot at ff_hot from 115.9
 to 127.3 mV.
+
+Brown-out peak
+--------------
+
+After a brown-out from 5.0 V to 1.5 V and back in 1 us, the output peaked at
+115.3 % (ff_hot, 1.2 V range, no load, drawn core extracted) right as the
+input returned, although at no load the 1.2 V output had stayed in
+regulation throughout. Records of the internal nodes showed two causes. First,
+VG had been held at the input (1.5 V) and rose 0.6 V within about 2 us of its
+return, lifting VS under a pass gate that the Miller capacitor held. Second,
+the diode gates of the current reference lagged the rising input (its PMOS
+gate by up to 0.2 V, the 0.2 uA cascode gate by about 1 V), so every mirrored
+current surged during the edge: IBLEED rose 0.4 V, the gate drive's bias
+pulled GATE down through the pull-down half and the boost, and VG rose faster
+still.
+
+Fix, as one attempt: 2 pF from VIN to the reference's PMOS gate and 1 pF from
+VIN to its cascode gate hold their VSG through the edge (115.3 to 112.2 %
+alone), and the VG hold-off capacitor is 20 pF instead of 10 pF, so VG rises
+at 0.1 V/us (107.9 %). With both, the peak is 104.4 to 108.9 % over the three
+corners and both ranges (worst ff_hot, 1.8 V range, where the output does drop
+out); brownout_recovery is 6.8 to 23.9 us. The same run gave line_step_dip
+85.1 % (from 81.9 %) and rejection at 1 MHz 22.7 dB worst (from 16.2 dB),
+start-up settling 59.8 us worst, and left the other rows where they were.
+pass_stage grew from 79 124 to 90 329 um2.
+
+The pull-down boost's own loop
+------------------------------
+
+The boost is off at rest, so the inner-loop bench read the drive loop without
+it. A bench of its own (boost_loop) forces 2.5 uA more through the boost's
+common-gate device, past its threshold, as while VOUT falls at 0.25 V/us, and
+returns the excess that then leaves GATE by a fixed source, found by a first
+operating point in which a source on FB against the reference carries it.
+With an unlimited 1 A/V source that first operating point failed at ss_cold,
+minimum input; the source is limited to 60 uA. The boost as built (eight times
+the excess into GATE) read 21.1 degrees at ff_hot (1.2 V range, bleed alone,
+10 pF) and 27.6 degrees at tt: its gain peaks near 16 dB and crosses at about
+3 MHz, after the regulator's own response has turned the phase by more than
+110 degrees. Three attempts, on the schematic first:
+
+1. 10 kOhm in series with the boost's 10 pF: 35.9 degrees at tt and 28.9 at
+   ff_hot; undershoot 134.7 mV at ff_hot.
+2. 20 kOhm: 44.0 at tt, 36.6 at ff_hot, 47.9 at ss_cold; undershoot 141.2 mV.
+3. The boost's output mirror four times its diode instead of eight, with no
+   resistor: 47.5 degrees worst on the schematic (ff_hot), and on the
+   extracted core 51.1 to 67.1 degrees over the corners and ranges. The
+   undershoot at ff_hot rose from 127.3 to 138.7 mV (limit 150).
+
+The third is built.

@@ -163,15 +163,16 @@ locked limits it includes).
      - serious
      - A class-AB gate drive: two common-gate devices carry VOUT's slew
        current from 20 pF each into GATE, and a pull-down boost, off at rest,
-       adds eight times the excess of a second path over a 1.5 uA threshold.
-       The Miller capacitor is 18 pF with a 4 kOhm nulling resistor. Three
-       attempts are in the design notes.
+       adds four times the excess of a second path over a 1.5 uA threshold.
+       The Miller capacitor is 18 pF with a 2 kOhm nulling resistor. Three
+       attempts are in the design notes, and three more on the boost's own
+       loop, which had 21 degrees of margin at eight times.
      - step_undershoot and step_settling at every corner, both inputs
    * - R17
      - The load release overshot by up to 39%.
      - serious
-     - The drive's PMOS half lifts the gate. Not enough: 116.5% at ff_hot
-       against 110% after three attempts (design notes).
+     - The drive's PMOS half lifts the gate. Not enough: 114.5% at ff_hot on
+       the extracted core against 110% after three attempts (design notes).
      - release_peak; listed in signoff/pending
    * - R18
      - The 45.5 degree worst margin had no room for wiring.
@@ -211,9 +212,10 @@ locked limits it includes).
      - moderate
      - Break points brought out as port pairs (MILLER, SLEW, ADAPT against
        IAMP) and a bench that opens each loop, with the drive forced to about
-       its slewing current. The note is corrected: the loop is weakly
-       regenerative.
-     - miller_loop, adaptive_loop, drive_loop, step_ringing
+       its slewing current; a second bench opens the drive loop with the
+       pull-down boost forced past its threshold. The note is corrected: the
+       loop is weakly regenerative.
+     - miller_loop, adaptive_loop, drive_loop, boost_loop, step_ringing
    * - R23
      - Settling and plateau figures could read a moving or oscillating output
        as good.
@@ -231,8 +233,11 @@ locked limits it includes).
    * - R25
      - Brown-out recovery overshot to 112 to 118%.
      - moderate
-     - Not yet repaired: the drive does not re-arm the soft start.
-     - brownout_peak (listed in signoff/pending) and brownout_recovery
+     - The current reference's diode gates lagged the rising input and every
+       bias current surged, and VG, held at the input, rose 0.6 V within 2
+       us. Capacitors from VIN to the reference's diode gates and a 20 pF VG
+       hold-off: 108.9% worst (design notes, Brown-out peak).
+     - brownout_peak and brownout_recovery
    * - R26
      - SENSE left open drives the output to about 4.2 V.
      - moderate
@@ -262,8 +267,8 @@ locked limits it includes).
        reads zero at rest.
      - serious
      - Break points are ports joined in oveldo_core; the drive is forced to
-       about its slewing current.
-     - miller_loop, adaptive_loop, drive_loop, step_ringing
+       about its slewing current, and the boost past its threshold.
+     - miller_loop, adaptive_loop, drive_loop, boost_loop, step_ringing
    * - P4
      - A brown-out peak row passes on a regulator that never comes back.
      - serious

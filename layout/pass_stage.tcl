@@ -183,7 +183,7 @@ proc mim {name x units_x units_y w l top bottom} {
 }
 
 # Units of at most 30 um; each array's area is within 0.1% of the schematic's.
-lassign [mim vgcap 0 2 3 28.86 28.86 VG GND] x top_vg
+lassign [mim vgcap 0 4 3 28.86 28.86 VG GND] x top_vg
 lassign [mim miller [expr {$x + 4.0}] 3 4 27.42 27.45 miller_mid MILLER] x top_miller
 
 # Resistors
@@ -293,7 +293,7 @@ set x [small boost_pdiode p [expr {$x + 4.0}] 2 1 1 {VIN boost_drain} boost_drai
 set x [small boost_pmirror p [expr {$x + 4.0}] 2 1 1 {VIN boost_mid} boost_drain VIN]
 set x [small boost_threshold n [expr {$x + 4.0}] 3 4 1 {GND boost_mid} IBLEED GND]
 set x [small boost_ndiode n [expr {$x + 3.0}] 1 0.5 1 {GND boost_mid} boost_mid GND]
-set x [small boost_nmirror n [expr {$x + 3.0}] 4 0.5 2 {GND GATE} boost_mid GND]
+set x [small boost_nmirror n [expr {$x + 3.0}] 4 0.5 1 {GND GATE} boost_mid GND]
 
 # Block guard ring
 # A p-tap ring on GND; each device keeps the generator's own ring as well.

@@ -12,6 +12,7 @@ BENCHES = {
     "dc": transient.dc,
     "loop": frequency.loop,
     "inner_loops": frequency.inner_loops,
+    "boost_loop": frequency.boost_loop,
     "psrr": frequency.psrr,
     "load_step": transient.load_step,
     "startup": transient.startup,

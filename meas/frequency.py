@@ -171,13 +171,13 @@ def distance_margin(frequency, gain):
     return min(found) if found else (None, None)
 
 
-def inner_loops(manifest, report):
-    margins_by_loop = {name: [] for name in INNER_LOOPS}
-    peaks_by_loop = {name: [] for name in INNER_LOOPS}
+def inner_loops(manifest, report, loops=INNER_LOOPS):
+    margins_by_loop = {name: [] for name in loops}
+    peaks_by_loop = {name: [] for name in loops}
     for line in manifest.lines:
         for key in ("vin", "load", "cl"):
             line.value(key)
-        name = line.choice("loop", INNER_LOOPS)
+        name = line.choice("loop", loops)
         frequency, gain = probe_gain(line, f"v(x_{name})", f"i(vprobe_{name})")
         peak = float(np.abs(gain).max())
         if peak < SMALLEST_LOOP_GAIN:
@@ -204,11 +204,16 @@ def inner_loops(manifest, report):
         margins_by_loop[name].append(margin)
         report.info(f"{label}: peak {peak_db:.4g} dB, margin {margin:.4g} deg at {crossover:.4g} Hz")
 
-    for name in INNER_LOOPS:
+    for name in loops:
         if not margins_by_loop[name]:
-            raise MeasError(f"inner_loops manifest: no line with loop={name}")
+            raise MeasError(f"{manifest.bench} manifest: no line with loop={name}")
         report.figure(f"{name}_margin_deg", min(margins_by_loop[name]))
         report.figure(f"{name}_peak_db", max(peaks_by_loop[name]))
+
+
+def boost_loop(manifest, report):
+    """The gate drive's loop with the pull-down boost conveying, read as inner_loops reads its loops."""
+    inner_loops(manifest, report, loops=("boost",))
 
 
 # Supply rejection

@@ -127,6 +127,7 @@ class Line:
 class Manifest:
     def __init__(self, directory, bench):
         self.directory = directory
+        self.bench = bench
         self.path = os.path.join(directory, f"{bench}.manifest")
         self.records = {}
         if not os.path.isfile(self.path):

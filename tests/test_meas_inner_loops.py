@@ -9,20 +9,21 @@ from test_meas_records import fails, figures, run_meas, write_manifest, write_re
 LOOPS = ("miller", "adaptive", "drive")
 
 
-def inner_case(directory, gains_by_loop, frequency, vout_op=1.2, ref_op=0.6, reverse=0.2):
+def inner_case(directory, gains_by_loop, frequency, vout_op=1.2, ref_op=0.6, reverse=0.2, bench="inner_loops"):
+    loops = LOOPS if bench == "inner_loops" else tuple(gains_by_loop)
     lines = []
-    for index, gains in enumerate(zip(*(gains_by_loop[name] for name in LOOPS))):
+    for index, gains in enumerate(zip(*(gains_by_loop[name] for name in loops))):
         voltage_columns, current_columns = {}, {}
-        for name, gain in zip(LOOPS, gains):
+        for name, gain in zip(loops, gains):
             v_x_1, i_probe_1, v_x_2, i_probe_2 = probe_runs(1.0, 2 * gain - reverse, reverse, 1.0)
             voltage_columns.update({f"v(x_{name})": v_x_1, f"i(vprobe_{name})": i_probe_1})
             current_columns.update({f"v(x_{name})": v_x_2, f"i(vprobe_{name})": i_probe_2})
         write_record(directory / f"v{index}.txt", "frequency", frequency, voltage_columns)
         write_record(directory / f"i{index}.txt", "frequency", frequency, current_columns)
-        for name in LOOPS:
+        for name in loops:
             lines.append({"loop": name, "file_v": f"v{index}.txt", "file_i": f"i{index}.txt", "nominal": 1.2,
                           "vin": 2.5 + index, "load": 1e-3, "cl": 1e-10, "vout_op": vout_op, "ref_op": ref_op})
-    write_manifest(directory, "inner_loops", lines)
+    write_manifest(directory, bench, lines)
 
 
 def band_pass(frequency, gain, low, high):
@@ -131,3 +132,45 @@ def test_inner_loops_gain_above_one_everywhere_fails(tmp_path):
     flat = np.full(frequency.shape, 3.0 + 0j)
     inner_case(tmp_path, {"miller": [good], "adaptive": [good], "drive": [flat]}, frequency)
     assert "never crosses" in fails("inner_loops", tmp_path)
+
+
+# The boost loop: the drive loop with the pull-down boost conveying, a bench of its own
+
+
+def test_boost_loop_known_margin(tmp_path):
+    frequency = sweep(1e-3, 1e10, 40)
+    boost = poles(frequency, 10, 1e5, 3e6)
+    inner_case(tmp_path, {"boost": [boost]}, frequency, bench="boost_loop")
+    found = figures("boost_loop", tmp_path)
+    crossover = math.sqrt(((-(1e5**2 + 3e6**2)) + math.sqrt((1e5**2 + 3e6**2) ** 2 + 4 * 1e5**2 * 3e6**2 * 99)) / 2)
+    expected = 180 - math.degrees(math.atan(crossover / 1e5) + math.atan(crossover / 3e6))
+    assert found["boost_margin_deg"] == pytest.approx(expected, abs=0.1)
+    assert found["boost_peak_db"] == pytest.approx(20, abs=0.1)
+    assert set(found) == {"boost_margin_deg", "boost_peak_db"}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_boost_loop_takes_worst_line(tmp_path, order):
+    frequency = sweep(1e-3, 1e10, 40)
+    pair = [poles(frequency, 10, 1e5, 1e8), poles(frequency, 10, 1e5, 1e6)]
+    inner_case(tmp_path, {"boost": [pair[i] for i in order]}, frequency, bench="boost_loop")
+    found = figures("boost_loop", tmp_path)
+    narrow = math.sqrt(((-(1e5**2 + 1e6**2)) + math.sqrt((1e5**2 + 1e6**2) ** 2 + 4 * 1e5**2 * 1e6**2 * 99)) / 2)
+    expected = 180 - math.degrees(math.atan(narrow / 1e5) + math.atan(narrow / 1e6))
+    assert found["boost_margin_deg"] == pytest.approx(expected, abs=0.1)
+
+
+def test_boost_loop_dead_operating_point_fails(tmp_path):
+    frequency = sweep(1e-3, 1e10, 40)
+    inner_case(tmp_path, {"boost": [poles(frequency, 10, 1e5, 1e8)]}, frequency, vout_op=1.5, bench="boost_loop")
+    assert figures("boost_loop", tmp_path)["boost_margin_deg"] == -180
+
+
+def test_boost_loop_other_loop_line_fails(tmp_path):
+    frequency = sweep(1e-3, 1e10, 40)
+    inner_case(tmp_path, {"drive": [poles(frequency, 10, 1e5, 1e8)]}, frequency, bench="boost_loop")
+    assert "loop=drive, expected one of boost" in fails("boost_loop", tmp_path)
+
+
+def test_boost_loop_missing_manifest_fails(tmp_path):
+    assert "missing" in fails("boost_loop", tmp_path)
