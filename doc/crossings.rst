@@ -16,12 +16,14 @@ The run was made with::
 
     signoff run tools/crossings.toml      # also: make crossings
 
-on 2026-12-25 at commit 21c70ac, in 9 min 19 s on 8 cores. The drawn core
+on 2026-12-25 at commit 37233d7, in 9 min 31 s on 8 cores. The drawn core
 (error_amp, pass_stage, feedback_divider) was simulated as its C-only
 extraction and the current reference and gate bias as schematics; signoff's
 table calls such a mixed run "on the schematic". The run ended with::
 
     SIGNOFF FAIL crossings (not signed off): 0 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+
+with 10 of its 13 rows met.
 
 The crossings configuration uses the same cells, layouts, ngspice settings and
 benches as the sign-off configuration. It has its own corners and rows, with
@@ -93,24 +95,24 @@ Results
      - status
    * - function
      - -3 to 3 %
-     - -0.347 %
+     - -0.348 %
      - ff_passives_high, 1.2 V range
      - met
    * - accuracy, no mismatch
      - -3 to 3 %
-     - 0.618 %
+     - 0.671 %
      - ff_passives_high, 1.8 V range
      - met
    * - phase_margin
      - at least 45 deg
-     - 54.5 deg
+     - 54.7 deg
      - ss_passives_low, 1.2 V range
      - met
    * - step_undershoot
      - at most 150 mV
-     - 140.9 mV
+     - 156.3 mV
      - ff_passives_high, 1.2 V range
-     - met
+     - missed at 2 of 12
    * - release_peak
      - at most 110 %
      - 117.4 %
@@ -118,7 +120,7 @@ Results
      - missed at 6 of 12
    * - miller_loop
      - at least 45 deg
-     - 57.4 deg
+     - 58.4 deg
      - ss_cold_high, 1.8 V range
      - met
    * - adaptive_loop
@@ -128,9 +130,14 @@ Results
      - met
    * - drive_loop
      - at least 45 deg
-     - 101.4 deg
+     - 101.3 deg
      - ff_passives_high, 1.2 V range
      - met
+   * - boost_loop
+     - at least 45 deg
+     - 44.97 deg
+     - ss_hot, 1.2 V range
+     - missed at 1 of 12
    * - psrr
      - at least 40 dB
      - 42.2 dB
@@ -139,25 +146,40 @@ Results
    * - startup_settling
      - at most 100 us
      - 69.3 us
-     - ff_passives_high, 1.8 V range
+     - ss_hot, 1.8 V range
      - met
    * - startup_peak
      - at most 110 %
-     - 102.4 %
+     - 105.2 %
      - ff_hot_low, 1.8 V range
      - met
    * - bias_startup
      - at most 20 us
-     - 5.21 us
+     - 8.12 us
      - ss_hot
      - met
 
+Miss: load-step undershoot
+--------------------------
+
 The first cut missed the load-step undershoot at eight of twelve points here
-(306 mV worst). With the class-AB gate drive and its pull-down boost the worst
-is 140.9 mV, still at the hot corners with high passives, which carry the
-largest follower VGS step and the least reference current. The undershoot
-stays above the 130 mV aimed at for wiring at ss_hot and ff_passives_high in
-the 1.2 V range (139.6 and 140.9 mV).
+(306 mV worst). With the class-AB gate drive and its pull-down boost at eight
+times the worst was 140.9 mV (run at commit 21c70ac). The boost now sinks four
+times its excess, for the margin of its own loop (design notes, The pull-down
+boost's own loop), and the undershoot at the hot corners with high passives,
+which carry the largest follower VGS step and the least reference current, is
+156.3 mV at ff_passives_high and 153.4 mV at ss_hot (1.2 V range); the 1.8 V
+range stays under (144.7 and 143.2 mV). A 1 uA boost threshold instead of
+1.5 uA gave 151.6 and 147.2 mV there, and 0.75 uA let the boost convey at
+rest at ff, 125 C, 5.0 V (the output 3 % high at light load). The row stays
+listed in signoff/pending for these corners.
+
+Miss: boost loop
+----------------
+
+With the boost forced past its threshold, its loop reads 44.97 degrees at
+ss_hot (1.2 V range) and 45.6 degrees at ff_passives_high; the other ten
+points read 51 to 69 degrees. It is listed in signoff/pending.
 
 Miss: load release peak
 -----------------------
@@ -174,7 +196,7 @@ Not run
 
 - No typical corner. tt belongs to the sign-off run.
 - No mismatch samples, and no temperature sweep within a corner.
-- Only the twelve rows above are judged. The benches also print load-step
+- Only the thirteen rows above are judged. The benches also print load-step
   settling, ringing, load and line regulation, the reference step and supply
   rejection at 1 MHz. Those figures are in the run folders but gate nothing
   here. The brown-out, SENSE-open and pulse cases are not in this run.

@@ -476,4 +476,13 @@ the excess into GATE) read 21.1 degrees at ff_hot (1.2 V range, bleed alone,
    extracted core 51.1 to 67.1 degrees over the corners and ranges. The
    undershoot at ff_hot rose from 127.3 to 138.7 mV (limit 150).
 
-The third is built.
+The third is built. At the crossing corners (doc/crossings.rst) it costs the
+undershoot its margin: 156.3 mV at ff_passives_high and 153.4 mV at ss_hot
+(1.2 V range), against 140.9 and 139.6 mV at eight times. A lower boost
+threshold lets the boost act at a gentler fall without raising the gain of its
+loop: 1 uA instead of 1.5 uA gave 151.6 and 147.2 mV there and 132.4 mV at
+ff_hot, with the boost's own loop at 46 degrees at both; 0.75 uA let the boost
+convey at rest at ff, 125 C, 5.0 V, where the common-gate device's standing
+current rises, and the output stood 3 % high at light load. The threshold
+stays at 1.5 uA, and the undershoot at those two crossing corners is listed as
+missed.
