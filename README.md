@@ -18,7 +18,8 @@ IBLEED                              │                    ▲          copy of 
                                     │                    │          ── adaptive bias ─► IAMP
                                     │                    └───────── class-AB drive from VOUT:
                                     │                               2 x 20 pF common-gate pair,
-                                    │                               pull-down boost over a threshold
+                                    │                               pull-down boost over a threshold,
+                                    │                               20 pF hold-off on VG
                                     │                               10 uA bleed
                            feedback_divider ◄── SENSE ◄── 1 kOhm ── VOUT
                            6 x 25 kOhm res_high_po, SEL picks 3/6 or 2/6
@@ -27,62 +28,63 @@ IBLEED                              │                    ▲          copy of 
 | block | drawn | area (um²) |
 |---|---|---|
 | error_amp | yes, doc/plots/error_amp_layout.png | 17 881 |
-| pass_stage | yes, doc/plots/pass_stage_layout.png | 79 124 |
+| pass_stage | yes, doc/plots/pass_stage_layout.png | 90 329 |
 | feedback_divider | yes, doc/plots/feedback_divider_layout.png | 3 155 |
 | bias_reference, gate_bias | no (outside the core) | |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/oveldo.toml` in `bash .ci/run` on a clean clone of commit 255adee on 2026-12-25 (the same run on commit ee0a1ac, whose changes after it are documentation, the dc bench's printed headroom and the loop measurement's refactoring, gave the same table), with the drawn core (error_amp, pass_stage, feedback_divider) simulated as its C-only extraction and the current reference and gate bias as schematics. signoff's own table calls such a mixed run "on the schematic". Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V / 3.0 V, -40 C, passives high) and ff_hot (ff, 5.0 V, 125 C, passives low), and each bench also runs at the range's minimum input and at 5.0 V. Worst values are over both ranges. The run's verdict was SIGNOFF OPEN: every failure stands on the pending list. The drawn blocks' own configurations ended SIGNOFF PASS (DRC, LVS, extraction and one row each).
+Every figure below comes from `signoff run signoff/oveldo.toml` on a clean clone of commit b253b54 on 2026-12-25 (with ../shared beside it, in 10 min 50 s on 8 cores), with the drawn core (error_amp, pass_stage, feedback_divider) simulated as its C-only extraction and the current reference and gate bias as schematics. signoff's own table calls such a mixed run "on the schematic". Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V / 3.0 V, -40 C, passives high) and ff_hot (ff, 5.0 V, 125 C, passives low), and each bench also runs at the range's minimum input and at 5.0 V. Worst values are over both ranges. Every row that failed stands on the pending list, except brownout_peak, which that run met while the list still named it; the next commit took it off the list. The drawn blocks' figures come from their own configurations on the same commit (extraction), each ended SIGNOFF PASS (DRC, LVS, extraction and one row each).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | function at tt (1 ms ramp, then 1 mA) | ±3 % | -0.138 % | tt, 1.2 V | met |
 | function at every corner | ±3 % | -0.342 % | ff_hot, 1.2 V | met |
-| accuracy, 0 to 1 mA, 30 mismatch samples a corner | ±3 % | 2.09 % | ff_hot, 1.8 V, sample 12 | met |
-| load regulation at the minimum input, -40 and 125 C | ±1 % | -0.735 % | ff_hot, 1.8 V, 125 C | met |
-| phase margin, 0 to 1 mA, 10 and 100 pF, -40 and 125 C | ≥ 45 deg | 55.0 deg | ff_hot, 1.2 V, -40 C | met |
-| load-step undershoot, 10 uA to 1 mA in 1 us, 100 pF | ≤ 150 mV | 127.3 mV | ff_hot, 1.2 V | met |
+| accuracy, 0 to 1 mA, 30 mismatch samples a corner | ±3 % | 1.33 % | ff_hot, 1.8 V, sample 8 | met |
+| load regulation at the minimum input, -40 and 125 C | ±1 % | -0.730 % | ff_hot, 1.8 V, 125 C | met |
+| phase margin, 0 to 1 mA, 10 and 100 pF, -40 and 125 C | ≥ 45 deg | 55.1 deg | ff_hot, 1.2 V, -40 C | met |
+| load-step undershoot, 10 uA to 1 mA in 1 us, 100 pF | ≤ 150 mV | 138.7 mV | ff_hot, 1.2 V | met |
 | load-step settling to 1 % | ≤ 20 us | 1.09 us | ff_hot, 1.2 V | met |
 | supply rejection at 10 kHz, 1 mA | ≥ 40 dB | 42.2 dB | ss_cold, 1.8 V | met |
 | input current, no load, 3.3 V, tt | ≤ 80 uA | 59.3 uA | tt, 1.8 V | met |
-| start-up settling, 10 us ramp | ≤ 100 us | 60.3 us | ss_cold, 1.2 V | met |
-| start-up peak | ≤ 110 % | 101.7 % | ff_hot, 1.8 V | met |
-| current reference start-up | ≤ 20 us | 4.88 us | ss_cold | met |
+| start-up settling, 10 us ramp | ≤ 100 us | 59.8 us | ss_cold, 1.2 V | met |
+| start-up peak | ≤ 110 % | 104.7 % | ff_hot, 1.8 V | met |
+| current reference start-up | ≤ 20 us | 6.93 us | ss_cold | met |
 | model agreement at 10 kHz | ±3 dB | not measured | | **model not built** |
 | line regulation (stretch) | ±5 mV/V | -1.12 mV/V | ff_hot, 1.8 V | met |
-| rejection at 1 MHz from 3.0 V (stretch) | ≥ 25 dB | 16.2 dB | ss_cold, 1.2 V | missed |
+| rejection at 1 MHz from 3.0 V (stretch) | ≥ 25 dB | 22.7 dB | ss_cold, 1.2 V | missed |
 
 Rows of the project, from the design review, in the same run:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| start from all nodes at zero with 3.3 V held | ≤ 100 us | 60.8 us | ss_cold, 1.2 V | met |
-| recovery from a 10 us output short | ≤ 100 us | 18.9 us | ff_hot, 1.8 V | met |
+| start from all nodes at zero with 3.3 V held | ≤ 100 us | 60.5 us | ss_cold, 1.2 V | met |
+| recovery from a 10 us output short | ≤ 100 us | 19.5 us | ff_hot, 1.8 V | met |
 | output change for a 40 mV reference step | ±10 % of +80 / +120 mV | -0.62 % | ss_cold, 1.2 V | met |
 | ring-down after a 2 uA load step at 10 uA | ≤ 25 % | 1.70 % | ff_hot, 1.8 V | met |
 | release peak, 1 mA to 10 uA in 1 us, 100 pF | ≤ 110 % | 114.5 % | ff_hot, 1.2 V | **missed** |
-| ringing after the 10 uA to 1 mA step | ≤ 25 % | 11.95 % | ff_hot, 1.8 V | met |
-| brown-out peak, 5.0 V to 1.5 V for 50 us | ≤ 110 % | 115.8 % | ff_hot, 1.2 V | **missed** |
-| brown-out recovery | ≤ 100 us | 18.3 us | ss_cold, 1.8 V | met |
-| output with SENSE open | ±3 % | 1.48 % | ff_hot, 1.8 V | met |
-| Miller loop margin | ≥ 45 deg | 57.4 deg | ss_cold, 1.8 V | met |
+| ringing after the 10 uA to 1 mA step | ≤ 25 % | 10.2 % | ff_hot, 1.8 V | met |
+| brown-out peak, 5.0 V to 1.5 V for 50 us | ≤ 110 % | 108.9 % | ff_hot, 1.8 V | met |
+| brown-out recovery | ≤ 100 us | 23.9 us | ss_cold, 1.8 V | met |
+| output with SENSE open | ±3 % | 1.47 % | ff_hot, 1.8 V | met |
+| Miller loop margin | ≥ 45 deg | 58.4 deg | ss_cold, 1.8 V | met |
 | adaptive-bias loop margin | ≥ 45 deg | 180 deg (no crossing) | every condition | met |
 | gate-drive loop margin, drive forced to 10 uA | ≥ 45 deg | 105.8 deg | ff_hot, 1.2 V | met |
-| 1 mA, 100 ns pulse into 10 pF, lowest (stretch) | ≥ 90 % | 65.7 % | ff_hot, 1.2 V | missed |
-| same pulse, highest (stretch) | ≤ 110 % | 124.6 % | ff_hot, 1.2 V | missed |
-| line step minimum to 5.0 V in 1 us, lowest (stretch) | ≥ 90 % | 81.9 % | ss_cold, 1.2 V | missed |
-| same line step, highest (stretch) | ≤ 110 % | 107.8 % | ss_cold, 1.2 V | met |
+| same loop with the pull-down boost forced past its threshold | ≥ 45 deg | 51.1 deg | ff_hot, 1.2 V | met |
+| 1 mA, 100 ns pulse into 10 pF, lowest (stretch) | ≥ 90 % | 66.2 % | ff_hot, 1.2 V | missed |
+| same pulse, highest (stretch) | ≤ 110 % | 123.4 % | ff_hot, 1.2 V | missed |
+| line step minimum to 5.0 V in 1 us, lowest (stretch) | ≥ 90 % | 82.8 % | ss_cold, 1.2 V | missed |
+| same line step, highest (stretch) | ≤ 110 % | 104.9 % | tt, 1.2 V | met |
 
 Drawn blocks, each from its own configuration in the same run (extraction):
 
 | block | row | limit | worst | area (um²) | wiring |
 |---|---|---|---|---|---|
 | error_amp | open-loop gain at 2 uA, OUT at 0.5 V | ≥ 60 dB | 70.6 dB | 17 881 | 1 076 fF |
-| pass_stage | pass gate voltage for 1 mA at VG = VIN - 0.4 V | ≥ 150 mV | 177.6 mV | 79 124 | 4 826 fF |
+| pass_stage | pass gate voltage for 1 mA at VG = VIN - 0.4 V | ≥ 150 mV | 177.6 mV | 90 329 | 5 280 fF |
 | feedback_divider | tap ratio error | ±0.1 % | -0.0003 % | 3 155 | 72 fF |
 
-The crossing corners (`make crossings`, doc/crossings.rst) ran on the same circuit with the drawn core extracted; they miss only the release peak (117.4 % worst). The open items, with their reasons, are in [signoff/pending](signoff/pending), which CI prints. The datasheet, doc/datasheet.rst, still describes the first cut and is rewritten with the model.
+The crossing corners (`make crossings`, doc/crossings.rst) ran at commit 37233d7, the same circuit, with the drawn core extracted; they miss the release peak (117.4 % worst), the load-step undershoot at ss_hot and ff_passives_high in the 1.2 V range (156.3 mV worst) and the boost's loop at ss_hot (44.97 deg). The open items, with their reasons, are in [signoff/pending](signoff/pending), which CI prints. The datasheet, doc/datasheet.rst, still describes the first cut and is rewritten with the model.
 
 ## Set-up
 
@@ -93,7 +95,7 @@ make sim      # the regulate bench at tt, both ranges
 make check    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs what is missing and calls `make check`, which builds the layouts first. The whole check took 14.5 minutes on 8 cores.
+`.ci/run` installs what is missing and calls `make check`, which builds the layouts first. The whole check took 14.5 minutes on 8 cores at commit 255adee.
 
 Other targets: `make plots` redraws the datasheet's plots from typical-corner runs (tools/plots.py), `make crossings` runs the short benches at the crossings of the specification's ranges (not part of CI), and `make corners` writes the corner headers that the plain-ngspice block bench in benches/blocks uses. `make layout` writes each drawn block's GDS to build/layout from its Magic script (`make signoff` runs it first), and `make layout_plots` redraws the layout pictures in doc/plots (tools/layout_png.py).
 
