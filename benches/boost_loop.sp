@@ -1,4 +1,5 @@
 * oveldo boost loop: Tian probe at the gate drive's break with the pull-down boost conveying
+* A deck of its own, so that a failed servo operating point cannot take the inner_loops rows with it.
 .csparam sel_value = {sel}
 .param vin_low_range = {vdd}
 .csparam vin_corner = {sel > 0.5 ? vin_1v8 : vin_low_range}

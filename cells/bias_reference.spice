@@ -25,7 +25,7 @@ xm6 sink_gate sink_gate GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 nf=2 ad=2.
 * Supply-step hold
 * On a 1 us input edge the diode gates lagged VIN by up to 0.2 V (pgate) and 1 V (cascode),
 * so every mirrored current surged while the input rose and the pass gate was pulled down.
-xcpgate VIN pgate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, ten times the gate node's capacitance to ground
+xcpgate VIN pgate sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, about ten times the gate node's estimated capacitance to ground
 xccascode VIN cascode sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF across the 0.2 uA cascode diode
 * Cascode bias
 xm7 cascode cascode VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long: leaves about 0.4 V across xm5 and xm9a/b

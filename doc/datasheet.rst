@@ -183,8 +183,10 @@ bias follows the pass current.
 Plots
 -----
 
-The plots come from ``make plots`` (tools/plots.py), which runs the typical
-corner at the same commit.
+The plots come from ``make plots`` (tools/plots.py) at the typical corner. They
+were last redrawn on the circuit of commit b253b54, the current design with
+the class-AB gate drive and the drawn core extracted, not the first cut that
+this page describes.
 
 .. image:: plots/startup.png
 .. image:: plots/load_step.png

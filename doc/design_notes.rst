@@ -461,8 +461,12 @@ it. A bench of its own (boost_loop) forces 2.5 uA more through the boost's
 common-gate device, past its threshold, as while VOUT falls at 0.25 V/us, and
 returns the excess that then leaves GATE by a fixed source, found by a first
 operating point in which a source on FB against the reference carries it.
-With an unlimited 1 A/V source that first operating point failed at ss_cold,
-minimum input; the source is limited to 60 uA. The boost as built (eight times
+A first servo, 1 A/V behind an RC filter of about 1e12 s, left the output at
+2.3 to 2.4 V in the 1.8 V range (tt and ss_cold) in the runs of attempts 1 and
+2 below. An unfiltered, unlimited 1 A/V source, as a fourth regulator in the
+inner-loop deck, left it at 1.48 V at ss_cold, minimum input, and a failed
+operating point there took the other inner-loop rows with it. The source is
+now limited to 60 uA, and the bench is a deck of its own. The boost as built (eight times
 the excess into GATE) read 21.1 degrees at ff_hot (1.2 V range, bleed alone,
 10 pF) and 27.6 degrees at tt: its gain peaks near 16 dB and crosses at about
 3 MHz, after the regulator's own response has turned the phase by more than

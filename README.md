@@ -25,6 +25,8 @@ IBLEED                              │                    ▲          copy of 
                            6 x 25 kOhm res_high_po, SEL picks 3/6 or 2/6
 ```
 
+Areas come from each block's own `signoff run` on a clean clone of commit b253b54.
+
 | block | drawn | area (um²) |
 |---|---|---|
 | error_amp | yes, doc/plots/error_amp_layout.png | 17 881 |
@@ -76,7 +78,7 @@ Rows of the project, from the design review, in the same run:
 | line step minimum to 5.0 V in 1 us, lowest (stretch) | ≥ 90 % | 82.8 % | ss_cold, 1.2 V | missed |
 | same line step, highest (stretch) | ≤ 110 % | 104.9 % | tt, 1.2 V | met |
 
-Drawn blocks, each from its own configuration in the same run (extraction):
+Drawn blocks, each from its own configuration's `signoff run` on the same clone of commit b253b54 (extraction):
 
 | block | row | limit | worst | area (um²) | wiring |
 |---|---|---|---|---|---|
