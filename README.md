@@ -90,7 +90,7 @@ The crossing corners (`make crossings`, doc/crossings.rst) ran at commit 37233d7
 
 ## Set-up
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, GNU make and Python 3 with numpy and pytest (matplotlib only for `make plots`). Drawn blocks need Magic and the sky130A PDK under $PDK_ROOT, and the layout picture needs KLayout's Python module. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, GNU make, xschem (for the symbol's test) and Python 3 with numpy and pytest (matplotlib only for `make plots`). Drawn blocks need Magic and the sky130A PDK under $PDK_ROOT, and the layout picture needs KLayout's Python module. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
 ```
 make sim      # the regulate bench at tt, both ranges
@@ -105,7 +105,7 @@ Other targets: `make plots` redraws the datasheet's plots from typical-corner ru
 
 | folder | contents |
 |---|---|
-| cells | one subcircuit a file; cells/oveldo.spice holds the top level and oveldo_core, which brings the pass drain out for the loop probe |
+| cells | one subcircuit a file; cells/oveldo.spice holds the top level and oveldo_core, which brings the pass drain out for the loop probe, and cells/oveldo.sym is its xschem symbol |
 | layout | one Magic script a drawn block, drawing it with the kit's device generators |
 | benches | ngspice decks, one a bench; they write records and a manifest (doc/bench_data.rst) |
 | meas | the Python measurements that turn records into figures, run as each bench's post script |
@@ -114,5 +114,7 @@ Other targets: `make plots` redraws the datasheet's plots from typical-corner ru
 | doc | datasheet, design notes, design review, bench data, plots |
 
 ## Use
+
+cells/oveldo.sym places oveldo in a chip's xschem schematic, with the pins in the order of cells/oveldo.spice. The symbol writes only the instance line, so the chip's deck includes cells/oveldo.spice and the blocks it instantiates from cells.
 
 SENSE must be tied to VOUT at the load. Left open, a 1 kOhm resistor inside the divider keeps it on VOUT, and the output stays within 1.5 % of nominal (row sense_open). SEL is a static strap: GND for 1.2 V, VIN for 1.8 V. An internal keeper is meant to hold an open SEL low, but no bench has run with SEL open yet.
