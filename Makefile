@@ -7,7 +7,7 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS := build/layout/error_amp.gds build/layout/feedback_divider.gds build/layout/pass_stage.gds
 
-.PHONY: sim test check signoff corners lock clean plots layout layout_plots
+.PHONY: sim test check signoff corners lock clean plots layout layout_plots model
 
 # main bench at the typical corner, both ranges
 sim:
@@ -17,13 +17,20 @@ test:
 	$(PYTHON) -m pytest tests -q
 
 # every configuration, whole; the last line of each run is its verdict
-signoff: layout
+signoff: layout model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 check: test signoff
+
+# Verilog-A model, compiled from source
+model: build/model/oveldo.osdi
+
+build/model/oveldo.osdi: model/oveldo.va
+	@mkdir -p build/model
+	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 # model headers for the plain-ngspice block benches in benches/blocks
 corners: $(CORNER_HEADERS)
@@ -52,14 +59,23 @@ doc/plots/%_layout.png: build/layout/%.gds tools/layout_png.py
 clean:
 	rm -rf build
 
-# datasheet plots from typical-corner runs; the PNGs are committed with tools/plots.py
+# datasheet plots from typical-corner runs, the loop at ff_hot and the ripple records of
+# make ripple; the PNGs are committed with tools/plots.py
 # signoff sim exits 1 when a row misses; the plot script fails on a missing run instead
 plots:
 	-signoff sim signoff/oveldo.toml startup --corner tt --at sel=0,1
 	-signoff sim signoff/oveldo.toml load_step --corner tt --at sel=0,1
-	-signoff sim signoff/oveldo.toml loop --corner tt --at sel=0,1
 	-signoff sim signoff/oveldo.toml psrr --corner tt --at sel=0,1
+	-signoff sim signoff/oveldo.toml model --corner tt --at sel=0,1
+	-signoff sim signoff/oveldo.toml loop --corner ff_hot --at sel=0,1 --at temp=-40,125
 	$(PYTHON) tools/plots.py
+
+# long rectifier-ripple records on the model fitted at each corner; not in CI, may miss
+.PHONY: ripple
+ripple: layout model
+	@status=0; for corner in tt ss_cold ff_hot; do \
+	  signoff sim tools/ripple.toml ripple --corner $$corner --at sel=0,1 --out build/ripple/$$corner || status=1; \
+	done; exit $$status
 
 # crossings of the specification's ranges, by hand before closing the corners; not in CI, may end FAIL
 .PHONY: crossings

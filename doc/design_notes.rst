@@ -490,3 +490,62 @@ convey at rest at ff, 125 C, 5.0 V, where the common-gate device's standing
 current rises, and the output stood 3 % high at light load. The threshold
 stays at 1.5 uA, and the undershoot at those two crossing corners is listed as
 missed.
+
+Model's rejection without the drive's pull-up coupling
+------------------------------------------------------
+
+The first fit of the Verilog-A model gave the gate node the amplifier, the pass
+device, the Miller capacitor and the class-AB drive as a high-pass from VOUT
+alone. At ss_cold in the 1.8 V range (3.0 V, 1 mA) the model read 44.73 dB at
+10 kHz against 42.23 dB for the transistors, 2.5 dB optimistic, although VG, VS
+and the gate agreed with the transistors to 0.1 dB. The fit had put 7.5 pF at
+the gate to ground, far more than the pass gate's 1 pF, and the gate pin's
+current in the deck with VG excited was 12 degrees off the fit at 10 kHz.
+
+Cause: the drive's pull-up half hangs from VS. Its source sits behind 100 kOhm
+from VS and 20 pF from VOUT, so when VS moves the source lags it and the
+common-gate device pulls current out of the gate in proportion to VS's rate of
+change. The output's ripple at 10 kHz is what the amplifier needs at its input
+to make the gate follow VS, so every current at the gate counts.
+
+Fix: a second high-pass term, from VS into the gate, with the drive's own time
+constant, fitted at the gate pin with the others (16.3 pF at ss_cold). The
+gate's capacitance to ground fell to 0.75 pF and the error to 0.2 dB; over the
+three corners and two ranges the error is -1.8 to +1.8 dB.
+
+VG's output conductance from the feed-through
+---------------------------------------------
+
+The model's VG node was first fitted from the deck with the loop open alone:
+VG's output conductance, the line term and a capacitance from the input
+together, from VG's response to the input. Where VG regulates (tt and ff_hot)
+that response is 50 dB down and rises with frequency, and the fit returned a
+negative conductance. At ss_cold in the 1.2 V range the fit of the output's
+path into VG found a right-half-plane pole.
+
+Cause: with VG regulated, its conductance multiplies a response of a few mV per
+volt and is lost in the rise that the current reference's supply-step hold
+gives (a current in proportion to the input's rate of change). At ss_cold,
+-40 C, VG sits on its floor of two emitter-base drops over the 1.2 V output,
+so it does not follow the output at all.
+
+Fix: the gate-bias deck measures VG's output conductance with a current into
+VG at the corner's input, and the feed-through deck fits only the line term
+and the input's injection into VG, which the model carries as a current in
+proportion to the input's rate of change. The gate-bias deck reports how far
+VG follows the output, and fits the filter only where it does.
+
+Linear pass device in the ripple record
+---------------------------------------
+
+The first ripple record (ss_cold, 1.2 V range, the input from 1.75 V to 5.0 V)
+took the model's output to -2.4 V. The pass current was linear in the gate
+drive about the fit, so it went negative when VS fell 1.2 V with the input,
+and the ideal 1 mA sink then pulled the output under ground. The same square
+law model at ff_hot found a second operating point with the output at -1.6 V.
+
+Fix: the pass device follows a square law through the fit's current and
+transconductance, the ripple load is a resistor that draws 1 mA at nominal,
+and the valley sits 0.5 V under the range's minimum, where the dropout bench
+runs. The model decks set the output near nominal for the operating point, and
+the model bench fails when the model's output is not within 3 % of nominal.

@@ -1,0 +1,1 @@
+"""Verilog-A model of oveldo, its fit from block benches and its benches."""
