@@ -148,3 +148,64 @@ back up. The line_transient lines carry ``load`` (0 or 1e-3 A), a current
 load whose 1 us edge follows the input ramp and ends at ``t_on``. In the
 brown-out this current pulls the output below ground (to about -0.7 V
 through the junctions on VOUT) until the input returns.
+
+Model and ripple benches
+------------------------
+
+The model bench (``python3 -m model.bench``) and the ripple bench
+(``python3 -m model.ripple``) are command benches. At each corner and range
+they write block decks from the templates in benches/model, with the corner's
+models and cells included above each, run ngspice on them in ``$SIGNOFF_DIR``
+and read the records back. The templates and what the fit takes from them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - blocks and sources
+     - fitted from it
+   * - output_stage
+     - reference, gate bias, pass stage and divider; output held at nominal
+       with 1 mA drawn, the pass gate set at DC so that the held output carries
+       no current and held for AC, VG at its own level and held for AC, one
+       AC run each for the input, VG, the gate, the output, the drain, the
+       Miller pin and the drive pin
+     - pass and follower transconductance and conductance, VS's loads, the
+       Miller capacitor and resistor, the drive's two high-pass terms, the
+       gate's own load and lift, VG's capacitance, bleed, divider and taps
+   * - amplifier
+     - reference and error_amp, OUT held at the gate's level, FB set at DC for
+       no output current, the adaptive copy's current drawn from IAMP; two
+       more copies for the full drive (FB 0.3 V off) and the swing (OUT into
+       2 pF)
+     - transconductance and second pole, reference filter, output and supply
+       admittance, offset, drive currents and swing
+   * - gate_bias
+     - reference and gate bias with 20 pF on VG, a current into VG at the
+       corner's input, the output to VG at 5.0 V, and VG swept against the
+       input from 0.5 V under the range's minimum to 5.0 V
+     - VG's output conductance, how far VG follows the output and its filter,
+       VG's level, line term, ceiling and knee
+   * - supply_feed
+     - as output_stage with VG from the gate bias, the input excited
+     - the input's line term and injection into VG
+   * - dropout
+     - reference, gate bias, pass stage and divider, the gate at the
+       amplifier's lowest output, the input 0.5 V under the range's minimum,
+       0.5 mA and 1 mA drawn
+     - dropout voltage at 1 mA and the slope to 0.5 mA
+   * - psrr_transistors, psrr_model
+     - the whole regulator, or the model with the fitted card, at the corner's
+       input, 1 mA, 10 pF and 100 pF, 1 kHz to 100 kHz
+     - the rejection at 10 kHz on each
+   * - ripple
+     - the model with the fitted card, the input a full-wave rectified 50 Hz
+       or 60 Hz sine from 0.5 V under the range's minimum to 5.0 V for 120 ms,
+       1 mA at nominal, 100 pF
+     - output ripple, lowest and highest output and the time out of
+       regulation (more than 1 % under nominal) over the last 100 ms
+
+Any ngspice error line, a missing record, a fit whose records cannot separate
+its parameters, a transconductance of the wrong sign or a model operating
+point more than 3 % off nominal ends the bench with a non-zero exit, so the
+run fails.

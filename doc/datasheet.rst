@@ -1,201 +1,548 @@
 oveldo datasheet
 ================
 
-oveldo is a capacitor-less linear regulator for SKY130. A strap pin selects
-1.2 V or 1.8 V, the load runs from 0 to 1 mA with 10 to 100 pF, and no
-external capacitor is needed. This page still covers the first cut, as it
-stood before the class-AB gate drive and the drawn core; the README gives the
-current design's figures, and this page is rewritten with the model's. Every figure names its source, and all of them are
-schematic figures from one run::
-
-    signoff run signoff/oveldo.toml     (commit 9f0e8d8, 2026-12-25)
-
-That run's verdict was SIGNOFF OPEN. The model column is empty because the
-Verilog-A model is not built yet, and so is the extraction column, because the
-core is not drawn yet.
+oveldo is a capacitor-less linear regulator for a SKY130 power-management
+chip. A strap pin selects 1.2 V or 1.8 V, the load runs from 0 to 1 mA with
+10 to 100 pF, and no external capacitor is needed, from -40 to 125 C. A native
+5 V NMOS follower pre-regulates the source of the PMOS pass device, so the pass
+works near triode and the input's ripple reaches the output through the
+follower first.
 
 Operation
 ---------
 
-The input feeds a native 5 V NMOS follower (nfet_05v0_nvt, W = 200 um,
-L = 1 um). Its source VS supplies the PMOS pass device (pfet_g5v0d10v5,
-W = 500 um, L = 0.5 um), whose drain is the output. The follower's gate VG sits
-on a bipolar stack referred to the output: an npn pair takes the higher of VOUT
-(through a 17 kHz RC filter) and a floor two VEB above ground, one VBE down, and
-three pnp followers climb back up. VG is then about VOUT + 2 VEB. Over the dc bench's
-plateaus (every corner, both ranges, 0 and 1 mA) the pass has 0.29 to 1.48 V
-across it, the most where the floor sits above a 1.2 V output in the cold. At the minimum input the
-gate-bias mirror runs out of headroom and VG sits on VIN.
+The input feeds a native NMOS follower (nfet_05v0_nvt, W = 200 um, L = 1 um).
+Its source VS supplies the PMOS pass device (pfet_g5v0d10v5, W = 500 um,
+L = 0.5 um), whose drain is the output. The follower's gate VG sits on a
+bipolar stack referred to the output: an npn pair takes the higher of VOUT
+(through a 17 kHz RC filter) and a floor two VEB above ground, one VBE down,
+and three pnp followers climb back up, so VG is about VOUT + 2 VEB. At the
+lowest inputs the cascode mirror that feeds the stack runs out of headroom and
+VG rides on VIN. A 20 pF capacitor on VG holds it off while the input returns
+from a brown-out.
 
 A recycling folded-cascode amplifier drives the pass gate. FB goes to its
-non-inverting input, because the pass inverts. VREF reaches the other input
-through a 9 us RC filter, which acts as a soft start at power-up. A 28 pF
-Miller capacitor from the pass gate to its drain sets the dominant pole. A copy
-of the pass current (one of its 50 fingers) raises the amplifier's bias with
-the load, so the loop crosses over at about 0.3 MHz with the bleed alone and
-at about 2 MHz at 1 mA. About 2% of that copy lifts the gate, which makes the
-inner loop through the bias input degenerative.
+non-inverting input, because the pass inverts, and VREF reaches the other
+input through a 9 us RC filter that acts as a soft start. An 18 pF Miller
+capacitor with a 2 kOhm resistor runs from the pass gate to its drain. A copy
+of the pass current raises the amplifier's bias with the load. A class-AB gate
+drive carries the output's slew current into the gate through two 20 pF
+capacitors and common-gate devices, and a pull-down boost joins in past a
+1.5 uA threshold when the output falls fast.
 
-The feedback divider is six res_high_po units of 25 kOhm (1 um wide). SEL,
-decoded by two inverters on VIN, picks the 3/6 tap for 1.2 V and the 2/6 tap
-for 1.8 V. A 10 uA bleed at the output, mirrored from the current reference,
-keeps the pass conducting at no load.
-
-Departures from the plan
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-* Compensation is a Miller capacitor across the pass, not the current-buffer
-  capacitor into the folding node, which left no margin over the range of
-  load current and capacitance (design notes).
-* The amplifier's bias follows the load current.
-* The floor of the gate stack is two VEB above ground and is selected by an
-  npn pair.
-* VREF is filtered inside the amplifier, and VG carries 10 pF.
+The feedback divider is six res_high_po units of 25 kOhm. SEL, decoded by two
+inverters on VIN, picks the 3/6 tap for 1.2 V and the 2/6 tap for 1.8 V. A
+1 kOhm tie inside the divider joins SENSE to VOUT. A 10 uA bleed at the output
+keeps the pass conducting at no load. A beta-multiplier current reference with
+its own start-up biases every block.
 
 Pins
 ----
+
+The pins are in the order of the subcircuit ``oveldo`` in cells/oveldo.spice
+and of its xschem symbol, cells/oveldo.sym.
 
 .. list-table::
    :header-rows: 1
 
    * - pin
+     - direction
      - function
    * - VIN
-     - supply, 2.5 to 5.0 V (1.2 V range), 3.0 to 5.0 V (1.8 V range)
+     - supply
+     - input, 2.5 to 5.0 V (1.2 V range) or 3.0 to 5.0 V (1.8 V range)
    * - VOUT
-     - output, pass drain and bleed
+     - output
+     - regulated output, pass drain and bleed
    * - SENSE
-     - top of the feedback divider; must be tied to VOUT at the load
+     - input
+     - top of the feedback divider, tied to VOUT at the load
    * - VREF
-     - 0.6 V reference input, gate load only
+     - input
+     - 0.6 V reference, a gate load only
    * - SEL
-     - static strap: GND for 1.2 V, VIN for 1.8 V
+     - input
+     - range strap: GND for 1.2 V, VIN for 1.8 V
    * - GND
+     - supply
      - ground and substrate
 
-Characteristics
----------------
-
-Corners: tt (3.3 V, 27 C), ss_cold (ss, 2.5 V or 3.0 V, -40 C, resistors and
-capacitors high), ff_hot (ff, 5.0 V, 125 C, low). Each bench also runs at the
-range's minimum input and at 5.0 V, and at the corner's own input where that
-differs. The load capacitor is the kit's MIM capacitor, so 10 pF and 100 pF
-move by about 11% with the capacitor corner.
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
 
-   * - parameter
-     - conditions
-     - limit
-     - schematic
-     - extracted
-     - model
-   * - output error, tt
-     - 1 ms ramp, then 1 mA
-     - ±3 %
-     - -0.13 %
-     - not drawn
-     - not built
-   * - output error, every corner
-     - 1 ms ramp, then 1 mA
-     - ±3 %
-     - -0.33 %
-     - not drawn
-     - not built
-   * - accuracy
-     - 0 to 1 mA, minimum input to 5.0 V, 30 mismatch samples a corner
-     - ±3 %
-     - -1.30 to +0.79 %
-     - not drawn
-     - not built
-   * - load regulation
-     - 0 to 1 mA at the minimum input, -40 and 125 C at every corner
-     - ±1 %
-     - -0.17 %
-     - not drawn
-     - not built
-   * - phase margin
-     - 0, 30, 100, 300 uA and 1 mA, 10 and 100 pF, -40 and 125 C
-     - ≥ 45 deg
-     - 45.5 deg
-     - not drawn
-     - not built
-   * - load-step undershoot
-     - 10 uA to 1 mA in 1 us, 100 pF
-     - ≤ 150 mV
-     - 157 to 260 mV (missed)
-     - not drawn
-     - not built
-   * - load-step settling
-     - to 1 % of the loaded output
-     - ≤ 20 us
-     - 1.14 us
-     - not drawn
-     - not built
-   * - supply rejection, 10 kHz
-     - 1 mA, 10 and 100 pF
-     - ≥ 40 dB
-     - 41.3 dB
-     - not drawn
-     - not built
-   * - input current
-     - no load, 3.3 V, tt
-     - ≤ 80 uA
-     - 47.6 uA (1.2 V), 52.5 uA (1.8 V)
-     - not drawn
-     - not built
-   * - start-up settling
-     - 10 us input ramp to 3.3 V, 5.0 V and the corner's input
-     - ≤ 100 us
-     - 55.4 us
-     - not drawn
-     - not built
-   * - start-up peak
-     - as above
-     - ≤ 110 %
-     - 105.5 %
-     - not drawn
-     - not built
-   * - current reference start-up
-     - 10 us and 1 ms ramps
-     - ≤ 20 us
-     - 4.88 us
-     - not drawn
-     - not built
-   * - line regulation (stretch)
-     - minimum input to 5.0 V, 0 and 1 mA
-     - ±5 mV/V
-     - -1.0 mV/V
-     - not drawn
-     - not built
-   * - supply rejection, 1 MHz (stretch)
-     - 3.0 V, bleed alone and 1 mA
-     - ≥ 25 dB
-     - 12.3 dB (missed)
-     - not drawn
-     - not built
+   * - quantity
+     - range
+   * - input, 1.2 V range
+     - 2.5 to 5.0 V
+   * - input, 1.8 V range
+     - 3.0 to 5.0 V
+   * - load current
+     - 0 to 1 mA
+   * - load capacitance
+     - 10 to 100 pF, none required
+   * - temperature
+     - -40 to 125 C
+   * - reference
+     - 0.6 V, through 10 kOhm in every bench
 
-Area is reported, not bound, and waits for the layout. No bench measures the
-ground current under load yet. It grows with the load, because the amplifier's
-bias follows the pass current.
+Usage
+-----
+
+Tie SENSE to VOUT at the load, so that the divider senses the voltage that the
+load sees. Left open, the 1 kOhm tie keeps the divider on VOUT, and the output
+then stays within 1.5 % of nominal (row sense_open). SEL is a static strap, GND
+for 1.2 V and VIN for 1.8 V. A keeper inside the divider is meant to hold an
+open SEL low, but no bench has run with SEL open. VREF should come from the
+chip's reference. Its 9 us filter inside the amplifier sets the soft start, so
+the output rises with the reference filter after the input arrives. No
+capacitor is needed at VOUT. Up to 100 pF of load capacitance keeps the loop
+stable.
+
+To place oveldo in an xschem schematic, add cells to the symbol search path
+and place cells/oveldo.sym. The chip's deck must include cells/oveldo.spice
+and the blocks that it instantiates.
+
+Characteristics
+---------------
+
+Every figure below comes from one run of the sign-off::
+
+    signoff run signoff/oveldo.toml     (clean clone of commit 43921f6, 2026-12-25,
+                                         14 min 45 s on 8 cores, SIGNOFF OPEN)
+
+The run simulates the drawn core (error_amp, pass_stage and
+feedback_divider) as its C-only extraction and the current reference and the
+gate bias as schematics. signoff's own table calls such a mixed run "on the
+schematic"; the source column below says "extraction" for it. Rows of the
+model say "model". The run met 26 of its 27 binding items; the miss,
+release_peak, stands on the pending list.
+
+Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V for the 1.2 V range and
+3.0 V for the 1.8 V range, -40 C, resistors and capacitors high) and ff_hot
+(ff, 5.0 V, 125 C, low). Unless a row fixes the input, each bench runs at the
+range's minimum input and at 5.0 V. The worst value is over both ranges, and
+the condition names the range where it fell. The load capacitor is the kit's
+MIM capacitor.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+     - source
+   * - output error at tt, 1 ms ramp, then 1 mA
+     - ±3 %
+     - -0.138 %
+     - tt, 1.2 V
+     - extraction
+   * - output error at every corner
+     - ±3 %
+     - -0.343 %
+     - ff_hot, 1.2 V
+     - extraction
+   * - accuracy, 0 to 1 mA, 30 mismatch samples a corner
+     - ±3 %
+     - 1.33 %
+     - ff_hot, 1.8 V, sample 8
+     - extraction
+   * - load regulation at the minimum input, -40 and 125 C
+     - ±1 %
+     - -0.730 %
+     - ff_hot, 1.8 V, 125 C
+     - extraction
+   * - phase margin, 0 to 1 mA, 10 and 100 pF, -40 and 125 C
+     - ≥ 45 deg
+     - 55.1 deg
+     - ff_hot, 1.2 V, -40 C
+     - extraction
+   * - load-step undershoot, 10 uA to 1 mA in 1 us, 100 pF
+     - ≤ 150 mV
+     - 138.7 mV
+     - ff_hot, 1.2 V
+     - extraction
+   * - load-step settling to 1 %
+     - ≤ 20 us
+     - 1.09 us
+     - ff_hot, 1.2 V
+     - extraction
+   * - supply rejection at 10 kHz, 1 mA, 10 and 100 pF
+     - ≥ 40 dB
+     - 42.2 dB
+     - ss_cold, 1.8 V
+     - extraction
+   * - input current, no load, 3.3 V, tt
+     - ≤ 80 uA
+     - 59.3 uA
+     - tt, 1.8 V
+     - extraction
+   * - start-up settling, 10 us input ramp
+     - ≤ 100 us
+     - 59.8 us
+     - ss_cold, 1.2 V
+     - extraction
+   * - start-up peak
+     - ≤ 110 %
+     - 104.7 %
+     - ff_hot, 1.8 V
+     - extraction
+   * - current reference start-up
+     - ≤ 20 us
+     - 6.93 us
+     - ss_cold
+     - schematic (the reference is not drawn)
+   * - model's rejection at 10 kHz less the transistors'
+     - ±3 dB
+     - -1.79 dB
+     - tt, 1.2 V
+     - model and extraction
+   * - line regulation (stretch)
+     - ±5 mV/V
+     - -1.12 mV/V
+     - ff_hot, 1.8 V
+     - extraction
+   * - supply rejection at 1 MHz from 3.0 V (stretch)
+     - ≥ 25 dB
+     - 22.7 dB, missed
+     - ss_cold, 1.2 V
+     - extraction
+
+.. list-table:: Rows of the project, in the same run
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - where
+     - source
+   * - start from all nodes at zero, 3.3 V held
+     - ≤ 100 us
+     - 60.5 us
+     - ss_cold, 1.2 V
+     - extraction
+   * - recovery from a 10 us output short
+     - ≤ 100 us
+     - 19.5 us
+     - ff_hot, 1.8 V
+     - extraction
+   * - output change for a 40 mV reference step
+     - ±10 %
+     - -0.62 %
+     - ss_cold, 1.2 V
+     - extraction
+   * - ring-down after a 2 uA load step at 10 uA
+     - ≤ 25 %
+     - 1.70 %
+     - ff_hot, 1.8 V
+     - extraction
+   * - release peak, 1 mA to 10 uA in 1 us, 100 pF
+     - ≤ 110 %
+     - 114.5 %, missed
+     - ff_hot, 1.2 V
+     - extraction
+   * - ringing after the 10 uA to 1 mA step
+     - ≤ 25 %
+     - 10.2 %
+     - ff_hot, 1.8 V
+     - extraction
+   * - brown-out peak, 5.0 V to 1.5 V for 50 us
+     - ≤ 110 %
+     - 108.9 %
+     - ff_hot, 1.8 V
+     - extraction
+   * - brown-out recovery
+     - ≤ 100 us
+     - 23.9 us
+     - ss_cold, 1.8 V
+     - extraction
+   * - output with SENSE open
+     - ±3 %
+     - 1.47 %
+     - ff_hot, 1.8 V
+     - extraction
+   * - Miller loop margin
+     - ≥ 45 deg
+     - 58.4 deg
+     - ss_cold, 1.8 V
+     - extraction
+   * - adaptive-bias loop margin
+     - ≥ 45 deg
+     - 180 deg (no crossing)
+     - every condition
+     - extraction
+   * - gate-drive loop margin, drive forced to 10 uA
+     - ≥ 45 deg
+     - 105.8 deg
+     - ff_hot, 1.2 V
+     - extraction
+   * - the same loop with the pull-down boost conveying
+     - ≥ 45 deg
+     - 51.1 deg
+     - ff_hot, 1.2 V
+     - extraction
+   * - the model's own rejection at 10 kHz, 1 mA
+     - ≥ 40 dB
+     - 42.5 dB
+     - ss_cold, 1.8 V
+     - model
+   * - 1 mA, 100 ns pulse into 10 pF, lowest (stretch)
+     - ≥ 90 %
+     - 66.2 %, missed
+     - ff_hot, 1.2 V
+     - extraction
+   * - same pulse, highest (stretch)
+     - ≤ 110 %
+     - 123.4 %, missed
+     - ff_hot, 1.2 V
+     - extraction
+   * - line step from the minimum to 5.0 V in 1 us, lowest (stretch)
+     - ≥ 90 %
+     - 82.8 %, missed
+     - ss_cold, 1.2 V
+     - extraction
+   * - same line step, highest (stretch)
+     - ≤ 110 %
+     - 104.9 %
+     - tt, 1.2 V
+     - extraction
+
+The drawn blocks each have a configuration of their own, whose runs on the
+same clone of commit 43921f6 ended SIGNOFF PASS (DRC, LVS, extraction and one
+row each, on the extraction):
+
+.. list-table:: Drawn blocks
+   :header-rows: 1
+
+   * - block
+     - row
+     - limit
+     - worst
+     - area (um²)
+   * - error_amp
+     - open-loop gain at 2 uA, OUT at 0.5 V
+     - ≥ 60 dB
+     - 70.6 dB
+     - 17 881
+   * - pass_stage
+     - pass gate voltage for 1 mA, VG 0.4 V under VIN
+     - ≥ 150 mV
+     - 177.6 mV
+     - 90 329
+   * - feedback_divider
+     - tap ratio error
+     - ±0.1 %
+     - -0.0003 %
+     - 3 155
+
+Area is reported, not bound. The current reference and the gate bias are not
+drawn. No bench measures the ground current under load. It grows with the
+load, because the amplifier's bias follows the pass current.
+
+Verilog-A model
+---------------
+
+model/oveldo.va is a continuous-time model for OpenVAF, and ``make model``
+compiles it to build/model/oveldo.osdi. It keeps the circuit's own nodes and
+elements, so it reads as the small-signal schematic of the regulator:
+
+* the amplifier's transconductance with its second pole, its output
+  conductance and capacitance, its supply coupling, its current limits and
+  swing, and the reference filter;
+* the pass device's transconductance from the gate (a square law through the
+  fitted current and slope) and its output conductance, the follower's
+  transconductance and output conductance, and the loads and capacitances at
+  VS;
+* the Miller capacitor and its resistor, the gate's own load, the lift that
+  follows the pass current, and the class-AB drive as two high-pass paths into
+  the gate, one from VOUT and one from VS;
+* VG as a smooth minimum of the stack's level over the output and the input
+  less its headroom, with VG's output conductance, its 20 pF and the input's
+  injection into it;
+* the bleed, the divider and its two taps, and SEL;
+* the dropout limit: the pass current stays under 1 mA plus
+  (VIN - VOUT - V\ :sub:`DO`)/R\ :sub:`DO`, with V\ :sub:`DO` and R\ :sub:`DO`
+  from a block deck at 1 mA and 0.5 mA.
+
+The model bench (``python3 -m model.bench``, bench ``model``) fits all of
+these at each corner and range from short decks on the extracted core, then
+runs the model and the transistors at the corner's input, 1 mA, 10 and 100 pF,
+and compares their rejection at 10 kHz. The decks are listed in the bench data
+notes. The same run gave:
+
+.. list-table:: Model against the extracted transistors, rejection at 10 kHz and 1 mA
+   :header-rows: 1
+
+   * - corner
+     - range
+     - input (V)
+     - transistors (dB)
+     - model (dB)
+     - error (dB)
+     - amplifier gain (dB)
+     - dropout at 1 mA (mV)
+   * - tt
+     - 1.2 V
+     - 3.3
+     - 68.57
+     - 66.78
+     - -1.79
+     - 84.2
+     - 614
+   * - tt
+     - 1.8 V
+     - 3.3
+     - 60.09
+     - 61.63
+     - +1.54
+     - 81.7
+     - 659
+   * - ss_cold
+     - 1.2 V
+     - 2.5
+     - 42.96
+     - 44.14
+     - +1.18
+     - 77.4
+     - 695
+   * - ss_cold
+     - 1.8 V
+     - 3.0
+     - 42.23
+     - 42.46
+     - +0.23
+     - 85.9
+     - 708
+   * - ff_hot
+     - 1.2 V
+     - 5.0
+     - 62.80
+     - 62.37
+     - -0.44
+     - 76.5
+     - 539
+   * - ff_hot
+     - 1.8 V
+     - 5.0
+     - 60.99
+     - 60.64
+     - -0.35
+     - 85.8
+     - 594
+
+The model holds for the range, corner and load that it was fitted at, from DC
+to about 1 MHz, with inputs from 0.5 V under the range's minimum, where the
+dropout is measured, to 5.0 V. Its small-signal parameters are frozen at the
+fit's operating point. It leaves out the current reference and its start-up,
+the drive's slewing and the pull-down boost, the adaptive bias's change with
+the load, the amplifier's poles past its second, and temperature. Load steps,
+start-up and brown-outs need the transistors.
+
+With the planted shorted cascode in error_amp, the same run's fault check
+refitted the model from the faulty blocks. The fitted amplifier gain fell from
+76 to 86 dB to 42 to 51 dB over the corners, the transistors' rejection fell
+to 35.9 dB (tt, 1.8 V range) and the model's to 38.9 dB (ss_cold, 1.8 V
+range), so both the psrr row and the model's own row failed. The model's
+error stayed within 2.1 dB except at tt in the 1.8 V range (+10.8 dB), where
+the faulty amplifier no longer holds the operating point that the transistors'
+bench settles in. The check caught its three planted faults.
+
+Ripple records
+--------------
+
+``make ripple`` runs the model, fitted at tt, ss_cold and ff_hot in both
+ranges, with a full-wave rectified 50 Hz and 60 Hz input from 0.5 V under the
+range's minimum up to 5.0 V, for 120 ms, 1 mA at nominal output and 100 pF.
+Figures are taken over the last 100 ms. The dropout time is the time that the
+output spends more than 1 % under nominal. The run, on a clean clone of commit
+43921f6 on 2026-12-25, took 1 min 28 s:
+
+.. list-table:: Rectifier ripple on the model, 50 Hz (60 Hz)
+   :header-rows: 1
+
+   * - corner
+     - range
+     - valley (V)
+     - ripple (mV)
+     - lowest (%)
+     - dropout time (ms)
+   * - tt
+     - 1.2 V
+     - 2.0
+     - 1.14 (1.22)
+     - 99.92 (99.92)
+     - 0 (0)
+   * - tt
+     - 1.8 V
+     - 2.5
+     - 1.51 (1.59)
+     - 99.91 (99.91)
+     - 0 (0)
+   * - ss_cold
+     - 1.2 V
+     - 2.0
+     - 4.00 (3.88)
+     - 99.72 (99.73)
+     - 0 (0)
+   * - ss_cold
+     - 1.8 V
+     - 2.5
+     - 10.49 (13.44)
+     - 99.44 (99.45)
+     - 0 (0)
+   * - ff_hot
+     - 1.2 V
+     - 2.0
+     - 2.22 (2.29)
+     - 99.88 (99.88)
+     - 0 (0)
+   * - ff_hot
+     - 1.8 V
+     - 2.5
+     - 2.06 (2.08)
+     - 99.87 (99.87)
+     - 0 (0)
+
+The output never left regulation, and its dips come at the valleys, where VG
+rides on the input. The deepest, at ss_cold in the 1.8 V range, is 10 mV:
+there the dropout at 1 mA (708 mV) leaves the 2.5 V valley only 8 mV short of
+the 1.8 V output. No record with a deeper valley was run, because the model is
+not fitted below the dropout bench's input.
 
 Plots
 -----
 
-The plots come from ``make plots`` (tools/plots.py) at the typical corner. They
-were last redrawn on the circuit of commit b253b54, the current design with
-the class-AB gate drive and the drawn core extracted, not the first cut that
-this page describes.
+The plots were drawn by tools/plots.py, as committed beside them, from the
+runs of ``make plots`` and ``make ripple`` on a clean clone of commit 43921f6:
+start-up, the load step, rejection and the model's rejection at tt, the loop
+gain at the condition with the least phase margin at ff_hot, and the ripple
+record at ss_cold.
 
-.. image:: plots/startup.png
 .. image:: plots/load_step.png
 .. image:: plots/loop.png
 .. image:: plots/psrr.png
+.. image:: plots/startup.png
+.. image:: plots/ripple.png
 
-Limitations
------------
+The drawn core, from ``make layout_plots``:
 
-* The load-step undershoot misses its limit at every corner.
-* The Verilog-A model, the layout and the extracted runs are not built.
-* No bench runs with SENSE or SEL open.
+.. image:: plots/error_amp_layout.png
+.. image:: plots/pass_stage_layout.png
+.. image:: plots/feedback_divider_layout.png
+
+Pending
+-------
+
+These stand on the pending list (signoff/pending), which CI prints:
+
+* The release peak after a 1 mA to 10 uA step reaches 114.5 % at ff_hot in
+  the 1.2 V range against 110 %. Three attempts are recorded in the design
+  notes.
+* At the crossing corners (``make crossings``, written up under Crossing corners) the
+  release peak reaches 117.4 %, the step undershoot 156.3 mV in the 1.2 V
+  range, and the boost's loop 44.97 deg at ss_hot.
+* Stretch rows: rejection at 1 MHz, the 100 ns load pulse and the 1 us line
+  step's dip miss their limits.

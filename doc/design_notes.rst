@@ -541,11 +541,13 @@ Linear pass device in the ripple record
 The first ripple record (ss_cold, 1.2 V range, the input from 1.75 V to 5.0 V)
 took the model's output to -2.4 V. The pass current was linear in the gate
 drive about the fit, so it went negative when VS fell 1.2 V with the input,
-and the ideal 1 mA sink then pulled the output under ground. The same square
-law model at ff_hot found a second operating point with the output at -1.6 V.
+and the ideal 1 mA sink then pulled the output under ground.
 
 Fix: the pass device follows a square law through the fit's current and
 transconductance, the ripple load is a resistor that draws 1 mA at nominal,
 and the valley sits 0.5 V under the range's minimum, where the dropout bench
-runs. The model decks set the output near nominal for the operating point, and
-the model bench fails when the model's output is not within 3 % of nominal.
+runs. With the square law the model bench at ff_hot in the 1.2 V range then
+read 98.5 dB: the operating point had settled with the pass off and the 1 mA
+sink holding the output at -1.6 V. The model decks now set the output near
+nominal for the operating point, and the model bench fails when the model's
+output is not within 3 % of nominal.

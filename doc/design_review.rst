@@ -153,9 +153,10 @@ locked limits it includes).
      - serious
      - The core is drawn, and every row of the sign-off configuration
        simulates error_amp, pass_stage and feedback_divider as their C-only
-       extractions; a missing layout fails. The model comparison waits for
-       the model.
-     - every row; model_agreement is listed in signoff/pending
+       extractions; a missing layout fails. The model bench fits the model
+       from decks on the same extraction and compares it with the extracted
+       transistors.
+     - every row, model_agreement among them
    * - R16
      - A 10 uA to 1 mA step in 1 us into 100 pF dipped 198 mV at tt and 260
        mV at ff_hot: the amplifier slews the gate at 0.3 V/us into the Miller
@@ -255,8 +256,12 @@ locked limits it includes).
      - Planted faults stop being caught once a block is drawn.
      - serious
      - A fault on a drawn block patches its layout script and schematic alike
-       and is rebuilt with make layout.
-     - the sel_decode_inverted and input_pair_wrong_drain faults
+       and is rebuilt with make layout. The shorted cascode in error_amp has
+       two entries, one on the psrr row and one on model_psrr, the model's own
+       rejection, since model_agreement compares a model refitted from the
+       same faulty blocks.
+     - the sel_decode_inverted, input_pair_wrong_drain,
+       amplifier_cascode_short and amplifier_cascode_short_model faults
    * - P2
      - VG cannot sit under VIN with its mirror saturated.
      - serious

@@ -1,8 +1,4 @@
-"""Model bench: fit the Verilog-A model at one corner and compare its supply rejection.
-
-Run by signoff as a command bench, once for each corner and range, from the project's
-root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the corner's parameters set.
-"""
+"""Model bench: fit the Verilog-A model at one corner and compare its supply rejection."""
 import math
 import os
 import subprocess

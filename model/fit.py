@@ -1,10 +1,4 @@
-"""Fit of the Verilog-A model's parameters to the block benches' records.
-
-Each block bench holds some pins of a block with sources and excites one at a time. The
-model's own small-signal equations are linear in most of its parameters once the pin
-voltages and the probed internal nodes are known, so those are fitted by least squares
-over the runs and frequencies. Poles come from the same equations written for 1/Y.
-"""
+"""Fit of the Verilog-A model's parameters to the block benches' records."""
 import math
 import os
 
@@ -183,6 +177,9 @@ def fit_amplifier(directory):
 
 # Output stage
 
+# Each block deck holds the block's pins with sources and excites one at a time. Once the
+# pin voltages and the probed VS are known, the model's own small-signal equations are
+# linear in most parameters, so we fit those by least squares over runs and frequencies.
 OUTPUT_RUNS = ["vsupply", "vvg", "vgate", "vout", "vdrain", "vmiller", "vslew"]
 
 

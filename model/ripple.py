@@ -1,7 +1,4 @@
-"""Ripple bench: the fitted model under a full-wave rectified supply.
-
-Run by signoff as a command bench, like the model bench, at each corner and range.
-"""
+"""Ripple bench: the fitted model under a full-wave rectified supply."""
 import os
 import shutil
 import subprocess

@@ -58,7 +58,7 @@ def loop(axes_magnitude, axes_phase):
     """The condition with the least phase margin at ff_hot, the sign-off's worst corner, each range."""
     for sel, label in RANGES.items():
         worst = None
-        for temp in ["-40", "125"]:
+        for temp in ["-40.0", "125.0"]:
             for line in lines("loop", sel, temp, "ff_hot"):
                 frequency, gain = probe_gain(line, "v(x)", "i(vprobe)")
                 margin = margins(frequency, gain)[0]
@@ -67,7 +67,7 @@ def loop(axes_magnitude, axes_phase):
         margin, temp, line, frequency, gain = worst
         load = line.value("load")
         name = (f"{label}, {line.text('vin')} V, {'bleed alone' if load == 0 else f'{load * 1e3:g} mA'}, "
-                f"{line.value('cl') * 1e12:.0f} pF, {temp} C: {margin:.1f} deg")
+                f"{line.value('cl') * 1e12:.0f} pF, {float(temp):g} C: {margin:.1f} deg")
         axes_magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=name)
         axes_phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), label=name)
     axes_magnitude.set_ylabel("|T| (dB)")

@@ -2,7 +2,7 @@
 
 oveldo is a capacitor-less linear regulator for a SKY130 power-management chip. It gives 1.2 V (SEL low, 2.5 to 5.0 V in) or 1.8 V (SEL high, 3.0 to 5.0 V in) at 0 to 1 mA, stable with 10 to 100 pF of load and no external capacitor, from -40 to 125 C. A native 5 V NMOS follower pre-regulates the source of the PMOS pass device, and its gate rides a bipolar stack two emitter-base drops above the output. Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice and judged by `signoff`.
 
-The core (error_amp, pass_stage and feedback_divider) is drawn, one short Magic script a block, and every row simulates it as its C-only extraction; the current reference and the gate bias are simulated as schematics. A class-AB gate drive carries the output's slew current into the pass gate, so the loop needs no external capacitor and the load step stays within its limit.
+The core (error_amp, pass_stage and feedback_divider) is drawn, one short Magic script a block, and every row simulates it as its C-only extraction; the current reference and the gate bias are simulated as schematics. A class-AB gate drive carries the output's slew current into the pass gate, so the loop needs no external capacitor and the load step stays within its limit. A continuous-time Verilog-A model (model/oveldo.va, OpenVAF), fitted at each corner from short decks on the extracted core, agrees with the transistors' supply rejection at 10 kHz within 1.8 dB and carries the long rectifier-ripple records. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -25,7 +25,7 @@ IBLEED                              │                    ▲          copy of 
                            6 x 25 kOhm res_high_po, SEL picks 3/6 or 2/6
 ```
 
-Areas come from each block's own `signoff run` on a clean clone of commit b253b54.
+Areas come from each block's own `signoff run` on a clean clone of commit 43921f6.
 
 | block | drawn | area (um²) |
 |---|---|---|
@@ -36,7 +36,7 @@ Areas come from each block's own `signoff run` on a clean clone of commit b253b5
 
 ## Results
 
-Every figure below comes from `signoff run signoff/oveldo.toml` on a clean clone of commit b253b54 on 2026-12-25 (with ../shared beside it, in 10 min 50 s on 8 cores), with the drawn core (error_amp, pass_stage, feedback_divider) simulated as its C-only extraction and the current reference and gate bias as schematics. signoff's own table calls such a mixed run "on the schematic". Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V / 3.0 V, -40 C, passives high) and ff_hot (ff, 5.0 V, 125 C, passives low), and each bench also runs at the range's minimum input and at 5.0 V. Worst values are over both ranges. Every row that failed stands on the pending list, except brownout_peak, which that run met while the list still named it; the next commit took it off the list. The drawn blocks' figures come from their own configurations on the same commit (extraction), each ended SIGNOFF PASS (DRC, LVS, extraction and one row each).
+Every figure below comes from `signoff run signoff/oveldo.toml` on a clean clone of commit 43921f6 on 2026-12-25 (with ../shared beside it, in 14 min 45 s on 8 cores, SIGNOFF OPEN), with the drawn core (error_amp, pass_stage, feedback_divider) simulated as its C-only extraction and the current reference and gate bias as schematics. signoff's own table calls such a mixed run "on the schematic". Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V / 3.0 V, -40 C, passives high) and ff_hot (ff, 5.0 V, 125 C, passives low), and each bench also runs at the range's minimum input and at 5.0 V. Worst values are over both ranges. The run met 26 of its 27 binding items, and the one that failed (release_peak) stands on the pending list. Its fault check caught the three planted faults of the configuration. The drawn blocks' figures come from their own configurations on the same commit (extraction), each ended SIGNOFF PASS (DRC, LVS, extraction and one row each). The source of each figure is the extraction, except the current reference's start-up (schematic) and the model's rows (the model, and the model against the extraction).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below comes from `signoff run signoff/oveldo.toml` on a clean clone
 | start-up settling, 10 us ramp | ≤ 100 us | 59.8 us | ss_cold, 1.2 V | met |
 | start-up peak | ≤ 110 % | 104.7 % | ff_hot, 1.8 V | met |
 | current reference start-up | ≤ 20 us | 6.93 us | ss_cold | met |
-| model agreement at 10 kHz | ±3 dB | not measured | | **model not built** |
+| model's rejection at 10 kHz, 1 mA, less the transistors' | ±3 dB | -1.79 dB | tt, 1.2 V | met |
 | line regulation (stretch) | ±5 mV/V | -1.12 mV/V | ff_hot, 1.8 V | met |
 | rejection at 1 MHz from 3.0 V (stretch) | ≥ 25 dB | 22.7 dB | ss_cold, 1.2 V | missed |
 
@@ -73,12 +73,13 @@ Rows of the project, from the design review, in the same run:
 | adaptive-bias loop margin | ≥ 45 deg | 180 deg (no crossing) | every condition | met |
 | gate-drive loop margin, drive forced to 10 uA | ≥ 45 deg | 105.8 deg | ff_hot, 1.2 V | met |
 | same loop with the pull-down boost forced past its threshold | ≥ 45 deg | 51.1 deg | ff_hot, 1.2 V | met |
+| the model's own rejection at 10 kHz, 1 mA | ≥ 40 dB | 42.5 dB | ss_cold, 1.8 V | met |
 | 1 mA, 100 ns pulse into 10 pF, lowest (stretch) | ≥ 90 % | 66.2 % | ff_hot, 1.2 V | missed |
 | same pulse, highest (stretch) | ≤ 110 % | 123.4 % | ff_hot, 1.2 V | missed |
 | line step minimum to 5.0 V in 1 us, lowest (stretch) | ≥ 90 % | 82.8 % | ss_cold, 1.2 V | missed |
 | same line step, highest (stretch) | ≤ 110 % | 104.9 % | tt, 1.2 V | met |
 
-Drawn blocks, each from its own configuration's `signoff run` on the same clone of commit b253b54 (extraction):
+Drawn blocks, each from its own configuration's `signoff run` on the same clone of commit 43921f6 (extraction):
 
 | block | row | limit | worst | area (um²) | wiring |
 |---|---|---|---|---|---|
@@ -86,20 +87,22 @@ Drawn blocks, each from its own configuration's `signoff run` on the same clone 
 | pass_stage | pass gate voltage for 1 mA at VG = VIN - 0.4 V | ≥ 150 mV | 177.6 mV | 90 329 | 5 280 fF |
 | feedback_divider | tap ratio error | ±0.1 % | -0.0003 % | 3 155 | 72 fF |
 
-The crossing corners (`make crossings`, doc/crossings.rst) ran at commit 37233d7, the same circuit, with the drawn core extracted; they miss the release peak (117.4 % worst), the load-step undershoot at ss_hot and ff_passives_high in the 1.2 V range (156.3 mV worst) and the boost's loop at ss_hot (44.97 deg). The open items, with their reasons, are in [signoff/pending](signoff/pending), which CI prints. The datasheet, doc/datasheet.rst, still describes the first cut and is rewritten with the model.
+The crossing corners (`make crossings`, doc/crossings.rst) ran at commit 37233d7, the same circuit, with the drawn core extracted; they miss the release peak (117.4 % worst), the load-step undershoot at ss_hot and ff_passives_high in the 1.2 V range (156.3 mV worst) and the boost's loop at ss_hot (44.97 deg). The open items, with their reasons, are in [signoff/pending](signoff/pending), which CI prints.
+
+The long rectifier-ripple records (`make ripple`, not part of CI) ran on the model fitted at tt, ss_cold and ff_hot, on a clean clone of commit 43921f6: a full-wave rectified 50 Hz and 60 Hz input from 0.5 V under the range's minimum to 5.0 V for 120 ms, 1 mA, 100 pF. The output never left regulation (no time more than 1 % under nominal), and the worst ripple was 13.4 mV at 60 Hz at ss_cold in the 1.8 V range. The datasheet gives every corner.
 
 ## Set-up
 
-The project needs `signoff`, the machine's sign-off command, together with ngspice, GNU make, xschem (for the symbol's test) and Python 3 with numpy and pytest (matplotlib only for `make plots`). Drawn blocks need Magic and the sky130A PDK under $PDK_ROOT, and the layout picture needs KLayout's Python module. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+The project needs `signoff`, the machine's sign-off command, together with ngspice, OpenVAF (for the model), GNU make, xschem (for the symbol's test) and Python 3 with numpy and pytest (matplotlib only for `make plots`). Drawn blocks need Magic and the sky130A PDK under $PDK_ROOT, and the layout picture needs KLayout's Python module. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
 ```
 make sim      # the regulate bench at tt, both ranges
 make check    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs what is missing and calls `make check`, which builds the layouts first. The whole check took 14.5 minutes on 8 cores at commit 255adee.
+`.ci/run` installs what is missing and calls `make check`, which builds the layouts and compiles the model first.
 
-Other targets: `make plots` redraws the datasheet's plots from typical-corner runs (tools/plots.py), `make crossings` runs the short benches at the crossings of the specification's ranges (not part of CI), and `make corners` writes the corner headers that the plain-ngspice block bench in benches/blocks uses. `make layout` writes each drawn block's GDS to build/layout from its Magic script (`make signoff` runs it first), and `make layout_plots` redraws the layout pictures in doc/plots (tools/layout_png.py).
+Other targets: `make model` compiles model/oveldo.va into build/model with OpenVAF, `make ripple` runs the ripple records on the model (tools/ripple.toml, not part of CI), `make plots` redraws the datasheet's plots from typical-corner runs, the loop at ff_hot and the ripple records (tools/plots.py), `make crossings` runs the short benches at the crossings of the specification's ranges (not part of CI), and `make corners` writes the corner headers that the plain-ngspice block bench in benches/blocks uses. `make layout` writes each drawn block's GDS to build/layout from its Magic script (`make signoff` runs it first), and `make layout_plots` redraws the layout pictures in doc/plots (tools/layout_png.py).
 
 ## Layout of the repository
 
@@ -109,8 +112,9 @@ Other targets: `make plots` redraws the datasheet's plots from typical-corner ru
 | layout | one Magic script a drawn block, drawing it with the kit's device generators |
 | benches | ngspice decks, one a bench; they write records and a manifest (doc/bench_data.rst) |
 | meas | the Python measurements that turn records into figures, run as each bench's post script |
+| model | the Verilog-A model, its fit from the block decks in benches/model, and the model and ripple benches |
 | signoff | the sign-off configurations (the regulator and each drawn block), the locked limits and the pending list |
-| tests | unit tests of the measurements, planted faults (tests/faults) |
+| tests | unit tests of the measurements and the model's fit, the symbol's netlist test (tests/cases), planted faults (tests/faults) |
 | doc | datasheet, design notes, design review, bench data, plots |
 
 ## Use
