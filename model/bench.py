@@ -84,7 +84,7 @@ def run_deck(corner, name, parameters, extra="", models=True):
     log = os.path.join(corner.directory, f"{name}.log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=corner.directory,
-                                stdout=handle, stderr=subprocess.STDOUT, timeout=1200)
+                                stdout=handle, stderr=subprocess.STDOUT)
     with open(log) as handle:
         text = handle.read()
     problems = [line for line in text.splitlines()
@@ -172,7 +172,7 @@ def main():
         transistor_db = {side: rejection_db(os.path.join(corner.directory, f"psrr_transistors_{side}.txt"))
                          for side in CAPACITORS}
         error, model_worst, transistor_worst = compare(model_db, transistor_db)
-    except (MeasError, subprocess.TimeoutExpired, OSError) as problem:
+    except (MeasError, OSError) as problem:
         print(f"model bench: {problem}", file=sys.stderr)
         return 1
 

@@ -1,7 +1,6 @@
 """Ripple bench: the fitted model under a full-wave rectified supply."""
 import os
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -57,7 +56,7 @@ def main():
             record = read_record(path, "time")
             results[line] = ripple_figures(record.x, record.column("v(vout)"), corner.nominal,
                                            SETTLE, SETTLE + WINDOW)
-    except (MeasError, subprocess.TimeoutExpired, OSError) as problem:
+    except (MeasError, OSError) as problem:
         print(f"ripple bench: {problem}", file=sys.stderr)
         return 1
 

@@ -345,3 +345,41 @@ def test_corner_needs_its_environment(tmp_path):
             bench.Corner(broken)
     with pytest.raises(MeasError, match="not a number"):
         bench.Corner(dict(environment, SIGNOFF_VDD="three"))
+
+
+# Bench plumbing
+
+class FakeCorner:
+    def __init__(self, directory, header):
+        self.directory = directory
+        self.header = header
+        self.netlist = header
+        self.name = "tt"
+        self.sel = 0
+
+
+def test_main_fails_without_its_environment(monkeypatch, capsys):
+    for name in list(os.environ):
+        if name.startswith("SIGNOFF_"):
+            monkeypatch.delenv(name)
+    assert bench.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_run_deck_fails_on_an_ngspice_error(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "broken.sp").write_text("vsupply vin 0 dc 1\nrload vin 0 {missing_parameter}\n"
+                                     ".control\nop\nwrdata broken.txt v(vin)\n.endc\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    monkeypatch.setattr(bench, "DECKS", str(decks))
+    with pytest.raises(MeasError, match="ngspice failed"):
+        bench.run_deck(FakeCorner(str(run), str(header)), "broken", {"vin_level": 1.0})
+
+
+def test_run_deck_fails_on_a_missing_template(tmp_path):
+    with pytest.raises(MeasError, match="missing"):
+        bench.run_deck(FakeCorner(str(tmp_path), str(tmp_path)), "no_such_deck", {})
