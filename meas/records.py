@@ -32,6 +32,29 @@ class Record:
         return self.x[0], self.x[-1]
 
 
+def plain_number(text, where):
+    try:
+        number = float(text)
+    except ValueError:
+        raise MeasError(f"{where}: {text} is not a plain number") from None
+    if not math.isfinite(number):
+        raise MeasError(f"{where}: {text} is not finite")
+    return number
+
+
+def number_row(fields, width, where):
+    """One row of a wrdata file, as finite numbers."""
+    if len(fields) != width:
+        raise MeasError(f"{where}: {len(fields)} fields, header has {width}")
+    try:
+        row = [float(field) for field in fields]
+    except ValueError:
+        raise MeasError(f"{where}: not a row of numbers") from None
+    if not all(math.isfinite(value) for value in row):
+        raise MeasError(f"{where}: value not finite")
+    return row
+
+
 def read_record(path, scale):
     if not os.path.isfile(path):
         raise MeasError(f"{path}: missing")
@@ -51,15 +74,7 @@ def read_record(path, scale):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != len(names):
-            raise MeasError(f"{path} line {number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasError(f"{path} line {number}: not a row of numbers") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasError(f"{path} line {number}: value not finite")
-        rows.append(row)
+        rows.append(number_row(fields, len(names), f"{path} line {number}"))
     if len(rows) < 2:
         raise MeasError(f"{path}: fewer than two rows of data")
     data = np.array(rows)
@@ -102,14 +117,7 @@ class Line:
         return self.fields[key]
 
     def value(self, key):
-        text = self.text(key)
-        try:
-            number = float(text)
-        except ValueError:
-            raise MeasError(f"{self.where()}: {key}={text} is not a plain number") from None
-        if not math.isfinite(number):
-            raise MeasError(f"{self.where()}: {key}={text} is not finite")
-        return number
+        return plain_number(self.text(key), f"{self.where()}: {key}")
 
     def choice(self, key, allowed):
         text = self.text(key)

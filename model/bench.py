@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from meas.records import MeasError, read_record
+from meas.records import MeasError, plain_number, read_record
 
 from . import fit
 
@@ -31,14 +31,7 @@ class Corner:
             return text
 
         def number(name):
-            text = get(name)
-            try:
-                result = float(text)
-            except ValueError:
-                raise MeasError(f"{name}={text} is not a number") from None
-            if not math.isfinite(result):
-                raise MeasError(f"{name}={text} is not finite")
-            return result
+            return plain_number(get(name), name)
 
         self.directory = get("SIGNOFF_DIR")
         self.header = get("SIGNOFF_HEADER")

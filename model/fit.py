@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from meas.records import MeasError, read_record
+from meas.records import MeasError, number_row, read_record
 
 # frequencies used for the small-signal fits, Hz
 FIT_LOW = 10.0
@@ -20,15 +20,9 @@ def read_point(path):
     if len(lines) != 2:
         raise MeasError(f"{path}: expected a header and one row, found {len(lines)} lines")
     names = [name.lower() for name in lines[0].split()]
-    fields = lines[1].split()
-    if len(fields) != len(names) or len(names) < 2:
-        raise MeasError(f"{path}: {len(fields)} fields against {len(names)} names")
-    try:
-        values = [float(field) for field in fields]
-    except ValueError:
-        raise MeasError(f"{path}: not a row of numbers") from None
-    if not all(math.isfinite(value) for value in values):
-        raise MeasError(f"{path}: value not finite")
+    if len(names) < 2:
+        raise MeasError(f"{path}: no value besides the first column")
+    values = number_row(lines[1].split(), len(names), path)
     return dict(zip(names[1:], values[1:]))
 
 

@@ -13,9 +13,6 @@ LINES = [50.0, 60.0]
 # the record starts at the valley; the first 20 ms let the output settle
 SETTLE = 20e-3
 WINDOW = 100e-3
-# the valley lies this far under the range's minimum input, where the dropout bench ran;
-# the peak is 5.0 V
-VALLEY_BELOW = 0.5
 # the output counts as out of regulation more than 1 % under nominal
 BAND = 0.01
 
@@ -46,7 +43,8 @@ def main():
         parameters = bench.fit_corner(corner)
         card = bench.model_card(parameters)
         load_model = f".control\npre_osdi {bench.OSDI}\n.endc\n{card}"
-        valley = corner.vin_minimum - VALLEY_BELOW
+        # the valley is the dropout deck's input, the lowest that the fit covers
+        valley = corner.vin_low
         results = {}
         for line in LINES:
             bench.run_deck(corner, "ripple", {"line": line, "valley": valley, "stop": SETTLE + WINDOW},

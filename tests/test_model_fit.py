@@ -343,7 +343,7 @@ def test_corner_needs_its_environment(tmp_path):
         del broken[missing]
         with pytest.raises(MeasError, match=missing):
             bench.Corner(broken)
-    with pytest.raises(MeasError, match="not a number"):
+    with pytest.raises(MeasError, match="not a plain number"):
         bench.Corner(dict(environment, SIGNOFF_VDD="three"))
 
 
