@@ -551,3 +551,35 @@ read 98.5 dB: the operating point had settled with the pass off and the 1 mA
 sink holding the output at -1.6 V. The model decks now set the output near
 nominal for the operating point, and the model bench fails when the model's
 output is not within 3 % of nominal.
+
+Gate servo in the model's block decks
+-------------------------------------
+
+The output-stage deck first set the pass gate with a behavioural source of
+1e5 V/A on the held output's current. It left 6.2 uA in the held output at
+ss_cold, 0.6 V of gate error. At 1e8 V/A the error is a few nA, but the
+source then also drove AC current through its 1 GH inductor into the gate,
+8 uA per volt at 10 Hz, which read as a 132 nF gate capacitance through the
+current of the gate's hold source.
+
+Fix: the gate and VG pins read their currents through 0 V sources of their
+own, between the hold and the pin, so the servo's current never reaches the
+measurement. The model bench fails when the servo leaves more than 0.1 uA in
+the held output.
+
+Planted cascode fault that did not fail its row
+-----------------------------------------------
+
+A short on error_amp's output-side PMOS cascode was tried first as the planted
+amplifier fault. It cut the amplifier's open-loop gain at tt from 72.9 to
+59.7 dB, but the supply rejection at 10 kHz moved by less than 1 dB at the
+range's minimum input, where the row is decided (41.9 dB at tt and 41.8 dB at
+ss_cold, against 42.8 and 42.2 dB), so the row still passed.
+
+Cause: at 10 kHz and the minimum input, the output's ripple is set by the
+amplifier's transconductance against the gate's capacitive load, because VG
+rides on the input and the gate must follow VS. The DC gain plays no part
+there.
+
+Fix: the planted fault shorts the output-side NMOS cascode instead. The gain
+falls by about 25 dB and the rejection to 35.9 to 38.3 dB at tt and ss_cold.
