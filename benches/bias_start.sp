@@ -24,15 +24,15 @@ save i(vamp)
 
 * Trapezoidal integration rings point to point on i(vamp) through the diode
 * load and never settles; gear does not.
-tran 10n 100u uic
+tran 10n 120u uic
 wrdata bias_10u.txt i(vamp)
-echo "file=bias_10u.txt tau=15e-6 t_end=1e-05 expected=2e-6" > bias_start.manifest
+echo "file=bias_10u.txt tau=15e-6 t_end=1e-05 expected=2e-6 stop=120e-6" > bias_start.manifest
 
 alterparam tramp=1m
 reset
-tran 200n 1.09m uic
+tran 200n 1.1m uic
 wrdata bias_1m.txt i(vamp)
-echo "file=bias_1m.txt tau=15e-6 t_end=1e-03 expected=2e-6" >> bias_start.manifest
+echo "file=bias_1m.txt tau=15e-6 t_end=1e-03 expected=2e-6 stop=1.1e-3" >> bias_start.manifest
 .endc
 
 .end

@@ -87,7 +87,7 @@ foreach side 70.7 223.6
       ac dec 20 1e-3 1e9
       wrdata {$name}_i.txt v(x_boost) i(vprobe_boost)
       let cload = 2e-15*$side*$side
-      echo "loop=boost file_v={$name}_v.txt file_i={$name}_i.txt nominal=$nominal_text vin=$vin_value load=$load_value cl=$&cload $op_boost" >> boost_loop.manifest
+      echo "loop=boost file_v={$name}_v.txt file_i={$name}_i.txt nominal=$nominal_text vin=$vin_value load=$load_value cl=$&cload $op_boost stop=1e9" >> boost_loop.manifest
     end
   end
 end

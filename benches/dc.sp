@@ -30,13 +30,13 @@ tran 100n 510u uic
 wrdata dc.txt v(vout) v(xdut.xcore.gate) v(xdut.xcore.xpass.vs) v(xdut.xcore.xamp.fold) v(xdut.xcore.xamp.source_right)
 let nominal = 1.2 + 0.6*sel_value
 let vmin = 2.5 + 0.5*sel_value
-echo "file=dc.txt nominal=$&nominal vin=$&vmin load=0 vref=0.6 t0=110e-6 t1=130e-6" > dc.manifest
-echo "file=dc.txt nominal=$&nominal vin=$&vmin load=1e-3 vref=0.6 t0=190e-6 t1=210e-6" >> dc.manifest
+echo "file=dc.txt nominal=$&nominal vin=$&vmin load=0 vref=0.6 t0=110e-6 t1=130e-6 stop=510e-6" > dc.manifest
+echo "file=dc.txt nominal=$&nominal vin=$&vmin load=1e-3 vref=0.6 t0=190e-6 t1=210e-6 stop=510e-6" >> dc.manifest
 if (vin_corner > vmin + 1e-3) & (vin_corner < 5.0 - 1e-3)
-  echo "file=dc.txt nominal=$&nominal vin=$&vin_corner load=1e-3 vref=0.6 t0=260e-6 t1=280e-6" >> dc.manifest
+  echo "file=dc.txt nominal=$&nominal vin=$&vin_corner load=1e-3 vref=0.6 t0=260e-6 t1=280e-6 stop=510e-6" >> dc.manifest
 end
-echo "file=dc.txt nominal=$&nominal vin=5.0 load=1e-3 vref=0.6 t0=330e-6 t1=350e-6" >> dc.manifest
-echo "file=dc.txt nominal=$&nominal vin=5.0 load=0 vref=0.6 t0=410e-6 t1=430e-6" >> dc.manifest
-echo "file=dc.txt nominal=$&nominal vin=5.0 load=0 vref=0.64 t0=490e-6 t1=510e-6" >> dc.manifest
+echo "file=dc.txt nominal=$&nominal vin=5.0 load=1e-3 vref=0.6 t0=330e-6 t1=350e-6 stop=510e-6" >> dc.manifest
+echo "file=dc.txt nominal=$&nominal vin=5.0 load=0 vref=0.6 t0=410e-6 t1=430e-6 stop=510e-6" >> dc.manifest
+echo "file=dc.txt nominal=$&nominal vin=5.0 load=0 vref=0.64 t0=490e-6 t1=510e-6 stop=510e-6" >> dc.manifest
 .endc
 .end

@@ -108,9 +108,9 @@ foreach side 70.7 223.6
       ac dec 20 1e-3 1e9
       wrdata {$name}_i.txt v(x_miller) i(vprobe_miller) v(x_adaptive) i(vprobe_adaptive) v(x_drive) i(vprobe_drive)
       let cload = 2e-15*$side*$side
-      echo "loop=miller file_v={$name}_v.txt file_i={$name}_i.txt nominal=$nominal_text vin=$vin_value load=$load_value cl=$&cload $op_miller" >> inner_loops.manifest
-      echo "loop=adaptive file_v={$name}_v.txt file_i={$name}_i.txt nominal=$nominal_text vin=$vin_value load=$load_value cl=$&cload $op_adaptive" >> inner_loops.manifest
-      echo "loop=drive file_v={$name}_v.txt file_i={$name}_i.txt nominal=$nominal_text vin=$vin_value load=$load_value cl=$&cload $op_drive" >> inner_loops.manifest
+      echo "loop=miller file_v={$name}_v.txt file_i={$name}_i.txt nominal=$nominal_text vin=$vin_value load=$load_value cl=$&cload $op_miller stop=1e9" >> inner_loops.manifest
+      echo "loop=adaptive file_v={$name}_v.txt file_i={$name}_i.txt nominal=$nominal_text vin=$vin_value load=$load_value cl=$&cload $op_adaptive stop=1e9" >> inner_loops.manifest
+      echo "loop=drive file_v={$name}_v.txt file_i={$name}_i.txt nominal=$nominal_text vin=$vin_value load=$load_value cl=$&cload $op_drive stop=1e9" >> inner_loops.manifest
     end
   end
 end

@@ -38,7 +38,7 @@ foreach load_value 0 1e-3
   reset
   tran 20n 301u uic
   wrdata brownout_{$load_value}.txt v(vout)
-  echo "file=brownout_{$load_value}.txt nominal=$nominal_text kind=brownout vin=5.0 load=$load_value tau=15e-6 t_on=51e-6 t_drop=130e-6 t_return=181e-6" >> line_transient.manifest
+  echo "file=brownout_{$load_value}.txt nominal=$nominal_text kind=brownout vin=5.0 load=$load_value tau=15e-6 t_on=51e-6 t_drop=130e-6 t_return=181e-6 stop=301e-6" >> line_transient.manifest
 
   * line step: 5.0 V from 130 to 210 us
   alterparam vin_rest = $vmin_text
@@ -47,7 +47,7 @@ foreach load_value 0 1e-3
   reset
   tran 20n 290u uic
   wrdata line_step_{$load_value}.txt v(vout)
-  echo "file=line_step_{$load_value}.txt nominal=$nominal_text kind=line_step vin=$vmin_text load=$load_value tau=15e-6 t_on=51e-6 t_up=130e-6 t_down=210e-6" >> line_transient.manifest
+  echo "file=line_step_{$load_value}.txt nominal=$nominal_text kind=line_step vin=$vmin_text load=$load_value tau=15e-6 t_on=51e-6 t_up=130e-6 t_down=210e-6 stop=290e-6" >> line_transient.manifest
 end
 .endc
 .end

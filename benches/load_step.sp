@@ -49,7 +49,7 @@ foreach vin_value $vin_list
   reset
   tran 20n 370u uic
   wrdata load_step_{$vin_value}.txt v(vout)
-  echo "file=load_step_{$vin_value}.txt nominal=$nominal_text vin=$vin_value kind=step tau=15e-6 t_on=50e-6 t_rise=130e-6 t_fall=210e-6 t_ring=290e-6" >> load_step.manifest
+  echo "file=load_step_{$vin_value}.txt nominal=$nominal_text vin=$vin_value kind=step tau=15e-6 t_on=50e-6 t_rise=130e-6 t_fall=210e-6 t_ring=290e-6 stop=370e-6" >> load_step.manifest
 
   * pulse into 10 pF from the bleed alone
   alterparam step_scale = 0
@@ -58,7 +58,7 @@ foreach vin_value $vin_list
   reset
   tran 20n 210u uic
   wrdata load_pulse_{$vin_value}.txt v(vout)
-  echo "file=load_pulse_{$vin_value}.txt nominal=$nominal_text vin=$vin_value kind=pulse tau=15e-6 t_on=50e-6 t_pulse=130e-6" >> load_step.manifest
+  echo "file=load_pulse_{$vin_value}.txt nominal=$nominal_text vin=$vin_value kind=pulse tau=15e-6 t_on=50e-6 t_pulse=130e-6 stop=210e-6" >> load_step.manifest
 end
 .endc
 .end

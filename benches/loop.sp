@@ -66,7 +66,7 @@ foreach side 70.7 223.6
       ac dec 20 1e-3 1e9
       wrdata {$name}_i.txt v(x) i(vprobe)
       let cload = 2e-15*$side*$side
-      echo "file_v={$name}_v.txt file_i={$name}_i.txt nominal=$nominal_text vin=$vin_value load=$load_value cl=$&cload vout_op=$vout_text ref_op=$reference_text" >> loop.manifest
+      echo "file_v={$name}_v.txt file_i={$name}_i.txt nominal=$nominal_text vin=$vin_value load=$load_value cl=$&cload vout_op=$vout_text ref_op=$reference_text stop=1e9" >> loop.manifest
     end
   end
 end

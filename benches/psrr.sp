@@ -73,7 +73,7 @@ foreach side 70.7 223.6
     set name = "psrr_{$side}_{$use}_{$vin_text}_{$load_text}"
     wrdata {$name}.txt v(vout) v(vdd)
     let cload = 2e-15*$side*$side
-    echo "file={$name}.txt nominal=$nominal_text vin=$vin_text load=$load_text cl=$&cload vout_op=$vout_text ref_op=$reference_text use=$use" >> psrr.manifest
+    echo "file={$name}.txt nominal=$nominal_text vin=$vin_text load=$load_text cl=$&cload vout_op=$vout_text ref_op=$reference_text use=$use stop=1e8" >> psrr.manifest
     let index = index + 1
   end
 end

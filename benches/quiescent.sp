@@ -21,6 +21,6 @@ save i(vsupply) v(vout)
 tran 100n 300u uic
 wrdata quiescent.txt i(vsupply) v(vout)
 let nominal = 1.2 + 0.6*sel_value
-echo "file=quiescent.txt t0=250e-6 t1=300e-6 nominal=$&nominal" > quiescent.manifest
+echo "file=quiescent.txt t0=250e-6 t1=300e-6 nominal=$&nominal stop=300e-6" > quiescent.manifest
 .endc
 .end

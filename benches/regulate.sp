@@ -27,6 +27,6 @@ save v(vout)
 tran 200n 1.2m uic
 wrdata regulate.txt v(vout)
 let nominal = 1.2 + 0.6*sel_value
-echo "file=regulate.txt nominal=$&nominal t0=1.15e-3 t1=1.2e-3" > regulate.manifest
+echo "file=regulate.txt nominal=$&nominal t0=1.15e-3 t1=1.2e-3 stop=1.2e-3" > regulate.manifest
 .endc
 .end

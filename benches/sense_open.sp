@@ -38,8 +38,8 @@ foreach vin_value $vin_list
   reset
   tran 100n 300u uic
   wrdata sense_open_{$vin_value}.txt v(vout)
-  echo "file=sense_open_{$vin_value}.txt nominal=$nominal_text vin=$vin_value load=0 t0=150e-6 t1=200e-6" >> sense_open.manifest
-  echo "file=sense_open_{$vin_value}.txt nominal=$nominal_text vin=$vin_value load=1e-3 t0=280e-6 t1=300e-6" >> sense_open.manifest
+  echo "file=sense_open_{$vin_value}.txt nominal=$nominal_text vin=$vin_value load=0 t0=150e-6 t1=200e-6 stop=300e-6" >> sense_open.manifest
+  echo "file=sense_open_{$vin_value}.txt nominal=$nominal_text vin=$vin_value load=1e-3 t0=280e-6 t1=300e-6 stop=300e-6" >> sense_open.manifest
 end
 .endc
 .end

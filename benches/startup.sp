@@ -44,7 +44,7 @@ foreach vin_value $ramp_list
     reset
     tran 20n 150u uic
     wrdata startup_{$vin_value}_{$load_value}.txt v(vout)
-    echo "file=startup_{$vin_value}_{$load_value}.txt nominal=$nominal_text kind=ramp tau=15e-6 t0=0 t_short=0" >> startup.manifest
+    echo "file=startup_{$vin_value}_{$load_value}.txt nominal=$nominal_text kind=ramp tau=15e-6 t0=0 t_short=0 stop=150e-6" >> startup.manifest
   end
 end
 
@@ -55,7 +55,7 @@ alterparam rload = 1e12
 reset
 tran 20n 150u uic
 wrdata startup_held.txt v(vout)
-echo "file=startup_held.txt nominal=$nominal_text kind=held tau=15e-6 t0=0 t_short=0" >> startup.manifest
+echo "file=startup_held.txt nominal=$nominal_text kind=held tau=15e-6 t0=0 t_short=0 stop=150e-6" >> startup.manifest
 
 * 10 us output short at 1 mA, released at 70 us
 alterparam ramp = 10u
@@ -65,6 +65,6 @@ alterparam short_end = 70u
 reset
 tran 20n 220u uic
 wrdata startup_short.txt v(vout)
-echo "file=startup_short.txt nominal=$nominal_text kind=short tau=15e-6 t0=0 t_short=70e-6" >> startup.manifest
+echo "file=startup_short.txt nominal=$nominal_text kind=short tau=15e-6 t0=0 t_short=70e-6 stop=220e-6" >> startup.manifest
 .endc
 .end

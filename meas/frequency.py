@@ -74,13 +74,20 @@ def margins(frequency, gain):
     return phase_margin, crossover, min(gain_margins) if gain_margins else None
 
 
-def loop_gain_problem(gain):
-    first = gain[0]
+def sign_problem(first):
     phase = np.degrees(np.angle(first))
     if first.real <= 0:
         return f"T at the lowest frequency is {first:.4g}, its real part is not positive"
     if abs(phase) >= 45:
-        return f"T at the lowest frequency has phase {phase:.4g} deg"
+        return f"T at the lowest frequency is {first:.4g}, its phase is {phase:.4g} deg"
+    return None
+
+
+def loop_gain_problem(gain):
+    first = gain[0]
+    problem = sign_problem(first)
+    if problem:
+        return problem
     if abs(first) <= 1:
         return f"|T| at the lowest frequency is {abs(first):.4g}"
     return None
@@ -194,6 +201,15 @@ def inner_loops(manifest, report, loops=INNER_LOOPS):
         peak_db = 20 * np.log10(peak)
         peaks_by_loop[name].append(peak_db)
         low = gain[0]
+
+        # A loop gain of 1 or more at the lowest frequency must be positive and real there, as the main
+        # loop's is, or the loop regenerates at DC. Under 1 it cannot, which lets the Miller and drive loops
+        # start from zero through a capacitor and the adaptive loop from a small negative value.
+        problem = sign_problem(low) if abs(low) >= 1 else None
+        if problem:
+            margins_by_loop[name].append(FAILED_PHASE_MARGIN)
+            report.info(f"{label}: peak {peak_db:.4g} dB, margin {FAILED_PHASE_MARGIN:g} deg, {problem}")
+            continue
         if peak < 1:
             margins_by_loop[name].append(NO_CROSSING_MARGIN)
             report.info(f"{label}: peak {peak_db:.4g} dB, T at the lowest frequency {low.real:.3g}{low.imag:+.3g}j")

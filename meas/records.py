@@ -9,6 +9,10 @@ class MeasError(Exception):
     pass
 
 
+# a whole record ends at its stop to within wrdata's printed digits
+STOP_TOLERANCE = 1e-6
+
+
 class Record:
     def __init__(self, path, scale, x, columns):
         self.path = path
@@ -59,7 +63,8 @@ def read_record(path, scale):
     if not os.path.isfile(path):
         raise MeasError(f"{path}: missing")
     with open(path) as handle:
-        lines = handle.read().splitlines()
+        text = handle.read()
+    lines = text.splitlines()
     if not lines or not lines[0].split():
         raise MeasError(f"{path}: no header line of vector names")
 
@@ -68,6 +73,10 @@ def read_record(path, scale):
         raise MeasError(f"{path}: first column is {names[0]}, expected {scale}")
     if len(names) < 2:
         raise MeasError(f"{path}: no vector besides {scale}")
+
+    # A run that dies while writing leaves its last line without a newline, and possibly cut inside a number.
+    if not text.endswith("\n"):
+        raise MeasError(f"{path}: the last line is cut (no newline at the end)")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -126,7 +135,15 @@ class Line:
         return text
 
     def record(self, key, scale):
-        return self.manifest.record(self.text(key), scale)
+        record = self.manifest.record(self.text(key), scale)
+        stop = self.value("stop")
+        if stop <= 0:
+            raise MeasError(f"{self.where()}: stop={stop:g} is not positive")
+        last = float(record.x[-1])
+        if abs(last - stop) > STOP_TOLERANCE * stop:
+            side = "short of" if last < stop else "past"
+            raise MeasError(f"{record.path}: ends at {scale} {last:g}, {side} stop={stop:g} of {self.where()}")
+        return record
 
     def label(self, *keys):
         return " ".join(f"{key}={self.fields[key]}" for key in keys if key in self.fields)
@@ -218,6 +235,8 @@ class Level:
         _, samples = window(record, values, start, end, what)
         middle = 0.5 * (start + end)
         self.what = what
+        self.start = start
+        self.end = end
         self.mean = mean(record, values, start, end, what)
         self.spread = float(samples.max() - samples.min())
         self.drift = mean(record, values, middle, end, what) - mean(record, values, start, middle, what)

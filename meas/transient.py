@@ -21,6 +21,7 @@ class Trace:
 
     def __init__(self, line, column):
         self.line = line
+        self.column = column
         self.record = line.record("file", "time")
         self.values = self.record.column(column)
         self.end = float(self.record.x[-1])
@@ -43,7 +44,14 @@ class Trace:
     def settle(self, start, end, final, share, hold, notes, unit="V"):
         """Time in us from start until the values stay within share of a flat final level up to end."""
         band = share * abs(final.mean)
-        if trouble(notes, *final.flatness_problems(band, unit)):
+        problems = final.flatness_problems(band, unit)
+
+        # A tail slower than tau moves too little within a short final window to show, so the values must
+        # also stay flat over the last tau before end.
+        if final.end - final.start < self.tau:
+            what = f"{self.column} over the {self.tau / MICRO:g} us before {end / MICRO:g} us"
+            problems += Level(self.record, self.values, end - self.tau, end, what).flatness_problems(band, unit)
+        if trouble(notes, *problems):
             return FAILED_SETTLING_US
         settled = settle_time(self.record, self.values, start, end, final.mean, band, hold, "settling")
         if settled is None:
@@ -418,13 +426,18 @@ def quiescent(manifest, report):
 
 # Current reference start-up
 
+# The final window holds four periods of 200 kHz, and a whole period of any oscillation at 50 kHz or
+# faster, so such an oscillation shows its full swing in the window's spread.
+BIAS_HOLD = 20 * MICRO
+
+
 def bias_start(manifest, report):
     settlings = []
     for line in manifest.lines:
         ramp_end = line.value("t_end")
         expected = line.value("expected")
         trace = Trace(line, "i(vamp)")
-        final = trace.level(ramp_end, "t_end", trace.end - HOLD, trace.end, "current in the last 2 us")
+        final = trace.level(ramp_end, "t_end", trace.end - BIAS_HOLD, trace.end, "current in the last 20 us")
         notes = []
         if not within(final.mean, expected, 0.5):
             notes.append(f"final current {final.mean:.4g} A is not within 50% of the expected {expected:.4g} A")
@@ -432,7 +445,7 @@ def bias_start(manifest, report):
         elif trouble(notes, final.ripple_problem(expected, "A")):
             settling = FAILED_SETTLING_US
         else:
-            settling = trace.settle(ramp_end, trace.end, final, 0.05, HOLD, notes, unit="A")
+            settling = trace.settle(ramp_end, trace.end, final, 0.05, BIAS_HOLD, notes, unit="A")
         settlings.append(settling)
         values = [f"final {final.mean:.4g} A", f"settling {settling:.4g} us"]
         report.info(summary(line, ["t_end", "file"], values, notes))

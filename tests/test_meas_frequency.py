@@ -99,7 +99,7 @@ def test_loop_gain_against_ngspice(tmp_path, reverse):
     # the bench on the same files
     write_manifest(tmp_path, "loop", [{"file_v": "probe_v.txt", "file_i": "probe_i.txt", "nominal": 1.2,
                                        "vin": 3.3, "load": 1e-3, "cl": 1e-10, "vout_op": 1.2,
-                                       "ref_op": 0.6}])
+                                       "ref_op": 0.6, "stop": 1e9}])
     dense = np.logspace(2, 9, 700001)
     magnitude = np.abs(probe_gain(dense, reverse))
     crossing = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
@@ -119,7 +119,7 @@ def loop_case(directory, gains, frequency, vout_op=1.2, reverse=0.3, ref_op=0.6)
         write_record(directory / f"v{index}.txt", "frequency", frequency, {"v(x)": v_x_1, "i(vprobe)": i_probe_1})
         write_record(directory / f"i{index}.txt", "frequency", frequency, {"v(x)": v_x_2, "i(vprobe)": i_probe_2})
         lines.append({"file_v": f"v{index}.txt", "file_i": f"i{index}.txt", "nominal": 1.2, "vin": 2.5 + index,
-                      "load": 1e-3, "cl": 1e-10, "vout_op": vout_op, "ref_op": ref_op})
+                      "load": 1e-3, "cl": 1e-10, "vout_op": vout_op, "ref_op": ref_op, "stop": frequency[-1]})
     write_manifest(directory, "loop", lines)
 
 
@@ -254,6 +254,20 @@ def test_psrr_unsettled_operating_point(tmp_path, ref_op):
     assert found["psrr_1meg_db"] == 0
 
 
+@pytest.mark.parametrize("cut", [False, True])
+def test_loop_sweep_cut_short(tmp_path, cut):
+    # both runs of a sweep that dies at 100 MHz, past the crossover, in whole lines
+    frequency = sweep()
+    loop_case(tmp_path, [poles(frequency, 1000, 1e3, 1e6)], frequency)
+    if cut:
+        for name in ("v0.txt", "i0.txt"):
+            lines = (tmp_path / name).read_text().splitlines(keepends=True)
+            (tmp_path / name).write_text("".join(lines[: 1 + 401]))
+        assert "ends at frequency 1e+08, short of stop=1e+10" in fails("loop", tmp_path)
+    else:
+        assert figures("loop", tmp_path)["phase_margin_deg"] == pytest.approx(two_pole_margin(1000, 1e3, 1e6)[0], abs=0.05)
+
+
 def test_loop_files_must_share_frequencies(tmp_path):
     frequency = sweep()
     loop_case(tmp_path, [poles(frequency, 1000, 1e3, 1e6)], frequency)
@@ -284,7 +298,7 @@ def psrr_case(directory, lines, frequency=None, ref_op=0.6):
         output = supply * 10 ** (-rejection / 20) * np.exp(-1j * frequency / 1e6)
         write_record(directory / f"psrr{index}.txt", "frequency", frequency, {"v(vout)": output, "v(vdd)": supply})
         rows.append({"file": f"psrr{index}.txt", "nominal": 1.2, "vin": 3.0, "load": 1e-3, "cl": 1e-11,
-                     "vout_op": vout_op, "ref_op": ref_op, "use": use})
+                     "vout_op": vout_op, "ref_op": ref_op, "use": use, "stop": frequency[-1]})
     write_manifest(directory, "psrr", rows)
 
 

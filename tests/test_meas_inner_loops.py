@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from test_meas_frequency import poles, probe_runs, sweep
+from test_meas_frequency import poles, probe_runs, sweep, two_pole_margin
 from test_meas_records import fails, figures, run_meas, write_manifest, write_record
 
 LOOPS = ("miller", "adaptive", "drive")
@@ -22,7 +22,8 @@ def inner_case(directory, gains_by_loop, frequency, vout_op=1.2, ref_op=0.6, rev
         write_record(directory / f"i{index}.txt", "frequency", frequency, current_columns)
         for name in loops:
             lines.append({"loop": name, "file_v": f"v{index}.txt", "file_i": f"i{index}.txt", "nominal": 1.2,
-                          "vin": 2.5 + index, "load": 1e-3, "cl": 1e-10, "vout_op": vout_op, "ref_op": ref_op})
+                          "vin": 2.5 + index, "load": 1e-3, "cl": 1e-10, "vout_op": vout_op, "ref_op": ref_op,
+                          "stop": frequency[-1]})
     write_manifest(directory, bench, lines)
 
 
@@ -63,15 +64,63 @@ def test_inner_loops_known_margins(tmp_path):
     assert found["drive_margin_deg"] == pytest.approx(expected, abs=0.1)
 
 
-def test_inner_loops_margin_is_distance_from_minus_one(tmp_path):
-    # a negative DC gain above 1 sits on -1 at DC: no margin at all
+# A loop gain of 1 or more at the lowest frequency must be positive and real there
+
+REGENERATIVE = {
+    "two_poles": (lambda f: poles(f, -1000, 1e3, 1e6), "is -1000+"),
+    "one_pole": (lambda f: poles(f, -2, 1e3), "is -2+"),
+    "just_above_one": (lambda f: poles(f, -1.5, 1e3), "is -1.5+"),
+    "quadrature": (lambda f: poles(f, 3 * np.exp(1j * np.radians(60)), 1e3), "is 1.5+2.598j, its phase is 60 deg"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(REGENERATIVE))
+def test_inner_loops_regenerative_at_dc_fail(tmp_path, case):
     frequency = sweep(1e-3, 1e10, 40)
-    bad = poles(frequency, -3, 1e3)
-    good = poles(frequency, 0.5, 1e3)
-    inner_case(tmp_path, {"miller": [good], "adaptive": [bad], "drive": [good]}, frequency)
+    gain, note = REGENERATIVE[case]
+    miller = band_pass(frequency, 100, 1e3, 1e6)
+    inner_case(tmp_path, {"miller": [miller], "adaptive": [gain(frequency)], "drive": [miller]}, frequency)
+    _, output, _ = run_meas("inner_loops", tmp_path)
     found = figures("inner_loops", tmp_path)
-    # at |T| = 1 the phase is 180 - atan(sqrt(8)) from zero, 70.5 deg from -180
-    assert found["adaptive_margin_deg"] == pytest.approx(math.degrees(math.atan(math.sqrt(8))), abs=0.1)
+    assert found["adaptive_margin_deg"] == -180
+    assert f"margin -180 deg, T at the lowest frequency {note}" in output
+    assert ("its real part is not positive" in output) == (case != "quadrature")
+    assert found["adaptive_peak_db"] == pytest.approx(20 * math.log10(abs(gain(frequency)[0])), abs=0.01)
+    assert found["miller_margin_deg"] == pytest.approx(band_pass_margin(100, 1e3, 1e6), abs=0.1)
+
+
+@pytest.mark.parametrize(
+    "gain, margin, peak_db",
+    [
+        # 2/(1 + s/p) crosses 1 at p sqrt(3), 60 deg behind zero
+        (lambda f: poles(f, 2, 1e3), 120, 20 * math.log10(2)),
+        (lambda f: poles(f, 1000, 1e3, 1e6), two_pole_margin(1000, 1e3, 1e6)[0], 60),
+        # under 1 at DC: a loop through a capacitor, or the adaptive loop's small negative start
+        (lambda f: band_pass(f, 100, 1e3, 1e6), band_pass_margin(100, 1e3, 1e6), 40),
+        (lambda f: poles(f, -0.0004, 1e4), 180, 20 * math.log10(0.0004)),
+        (lambda f: poles(f, -0.99, 1e3), 180, 20 * math.log10(0.99)),
+    ],
+    ids=["positive_one_pole", "positive_two_poles", "band_pass", "small_negative", "negative_under_one"],
+)
+def test_inner_loops_start_that_reads_its_margin(tmp_path, gain, margin, peak_db):
+    frequency = sweep(1e-3, 1e10, 40)
+    good = band_pass(frequency, 100, 1e3, 1e6)
+    inner_case(tmp_path, {"miller": [good], "adaptive": [gain(frequency)], "drive": [good]}, frequency)
+    found = figures("inner_loops", tmp_path)
+    assert found["adaptive_margin_deg"] == pytest.approx(margin, abs=0.1)
+    assert found["adaptive_peak_db"] == pytest.approx(peak_db, abs=0.05)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_inner_loops_regenerative_line_is_the_worst(tmp_path, order):
+    frequency = sweep(1e-3, 1e10, 40)
+    drive = [poles(frequency, 10, 1e5, 3e6), poles(frequency, -1000, 1e3, 1e6)]
+    good = band_pass(frequency, 100, 1e3, 1e6)
+    inner_case(tmp_path, {"miller": [good, good], "adaptive": [good, good], "drive": [drive[i] for i in order]},
+               frequency)
+    found = figures("inner_loops", tmp_path)
+    assert found["drive_margin_deg"] == -180
+    assert found["miller_margin_deg"] == pytest.approx(band_pass_margin(100, 1e3, 1e6), abs=0.1)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -158,6 +207,17 @@ def test_boost_loop_takes_worst_line(tmp_path, order):
     narrow = math.sqrt(((-(1e5**2 + 1e6**2)) + math.sqrt((1e5**2 + 1e6**2) ** 2 + 4 * 1e5**2 * 1e6**2 * 99)) / 2)
     expected = 180 - math.degrees(math.atan(narrow / 1e5) + math.atan(narrow / 1e6))
     assert found["boost_margin_deg"] == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("case", ["two_poles", "one_pole"])
+def test_boost_loop_regenerative_at_dc_fails(tmp_path, case, order):
+    frequency = sweep(1e-3, 1e10, 40)
+    pair = [poles(frequency, 10, 1e5, 3e6), REGENERATIVE[case][0](frequency)]
+    inner_case(tmp_path, {"boost": [pair[i] for i in order]}, frequency, bench="boost_loop")
+    _, output, _ = run_meas("boost_loop", tmp_path)
+    assert figures("boost_loop", tmp_path)["boost_margin_deg"] == -180
+    assert f"T at the lowest frequency {REGENERATIVE[case][1]}" in output
 
 
 def test_boost_loop_dead_operating_point_fails(tmp_path):

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from test_meas_frequency import loop_case, poles, psrr_case, sweep
+from test_meas_inner_loops import band_pass, inner_case
 from test_meas_line_transient import valid_case as line_transient_case
 from test_meas_records import fails, figures, time_axis
 from test_meas_transient import (
@@ -27,8 +28,27 @@ from test_meas_transient import (
 
 ROOT = Path(__file__).resolve().parents[1]
 
+def inner_loops_case(directory):
+    frequency = sweep(1e-3, 1e10, 40)
+    good = band_pass(frequency, 100, 1e3, 1e6)
+    inner_case(directory, {"miller": [good], "adaptive": [poles(frequency, -0.0004, 1e4)], "drive": [good]}, frequency)
+
+
+def boost_loop_case(directory):
+    frequency = sweep(1e-3, 1e10, 40)
+    inner_case(directory, {"boost": [poles(frequency, 10, 1e5, 3e6)]}, frequency, bench="boost_loop")
+
+
+def sense_open_case(directory):
+    regulate_case(directory, [1.2 * 1.02])
+    (directory / "regulate.manifest").rename(directory / "sense_open.manifest")
+
+
 VALID = {
     "regulate": lambda directory: regulate_case(directory, [1.2 * 1.02]),
+    "sense_open": sense_open_case,
+    "inner_loops": inner_loops_case,
+    "boost_loop": boost_loop_case,
     "dc": lambda directory: dc_case(directory, DC_PLATEAUS),
     "loop": lambda directory: loop_case(directory, [poles(sweep(), 1000, 1e3, 1e6)], sweep()),
     "psrr": lambda directory: psrr_case(directory, [("both", 52.0, 10.0, 1.2)]),
@@ -42,6 +62,9 @@ VALID = {
 # a numeric key of the first line and a column of its first file
 USED = {
     "regulate": ("t0", "v(vout)"),
+    "sense_open": ("t1", "v(vout)"),
+    "inner_loops": ("ref_op", "i(vprobe_drive)"),
+    "boost_loop": ("cl", "v(x_boost)"),
     "dc": ("load", "v(xdut.xcore.gate)"),
     "loop": ("nominal", "i(vprobe)"),
     "psrr": ("nominal", "v(vdd)"),
@@ -110,6 +133,18 @@ def truncate(directory, bench):
     path.write_text("\n".join(lines[: 1 + max(2, len(lines) * 3 // 100)]) + "\n")
 
 
+def cut_short(directory, bench):
+    # whole lines up to 90% of the record, as a run that dies between two writes leaves it
+    path = first_file(directory, bench)
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[: len(lines) * 9 // 10]))
+
+
+def cut_inside_a_number(directory, bench):
+    path = first_file(directory, bench)
+    path.write_text(path.read_text().rstrip("\n")[:-3])
+
+
 def header_only(directory, bench):
     path = first_file(directory, bench)
     path.write_text(path.read_text().split("\n")[0] + "\n")
@@ -125,6 +160,11 @@ MUTATIONS = {
     "missing_column": rename_column,
     "nan": put_nan,
     "truncated": truncate,
+    "cut_short": cut_short,
+    "cut_inside_a_number": cut_inside_a_number,
+    "no_stop": lambda directory, bench: rewrite_first_line(directory, bench, lambda fields: fields.pop("stop")),
+    "stop_past_the_record": lambda directory, bench: rewrite_first_line(
+        directory, bench, lambda fields: fields.update({"stop": float(fields["stop"]) * 1.01})),
     "header_only": header_only,
 }
 

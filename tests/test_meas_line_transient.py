@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from test_meas_records import fails, figures, run_meas, time_axis, write_manifest, write_record
+from test_meas_transient import settled_at, slow_tail
 
 US = 1e-6
 TAU = 15e-6
@@ -44,11 +45,12 @@ def line_case(directory, brownouts, steps, nominal=1.2, tau=TAU, drop=DROP, back
     for index, vout in enumerate(brownouts):
         write_record(directory / f"brownout{index}.txt", "time", time_axis(BROWNOUT_END, STEP), {"v(vout)": vout})
         lines.append({"file": f"brownout{index}.txt", "nominal": nominal, "kind": "brownout", "vin": 5.0,
-                      "load": index * 1e-3, "tau": tau, "t_on": 0, "t_drop": drop, "t_return": back})
+                      "load": index * 1e-3, "tau": tau, "t_on": 0, "t_drop": drop, "t_return": back,
+                      "stop": BROWNOUT_END})
     for index, vout in enumerate(steps):
         write_record(directory / f"line{index}.txt", "time", time_axis(LINE_END, STEP), {"v(vout)": vout})
         lines.append({"file": f"line{index}.txt", "nominal": nominal, "kind": "line_step", "vin": 2.5,
-                      "load": index * 1e-3, "tau": tau, "t_on": 0, "t_up": UP, "t_down": DOWN})
+                      "load": index * 1e-3, "tau": tau, "t_on": 0, "t_up": UP, "t_down": DOWN, "stop": LINE_END})
     write_manifest(directory, "line_transient", lines)
 
 
@@ -133,6 +135,30 @@ def test_brownout_recovery_in_the_last_hold(tmp_path):
     vout[(time > BROWNOUT_END - 4.5 * US) & (time < BROWNOUT_END - 4 * US)] = 1.2 * 1.02
     line_case(tmp_path, [vout], [line_step_wave(time_axis(LINE_END, STEP))])
     assert figures("line_transient", tmp_path)["brownout_recovery_us"] == 1000
+
+
+# The recovery's final value must be flat over the 15 us (one tau) before the record's end, 225..240 us.
+
+def test_brownout_slow_tail(tmp_path):
+    # 76 mV decaying with 40 us from the return leaves the 1% band 74.0 us after it. 5 mV is left at
+    # the end, so the last 5 us alone read 59 us; over 15 us the tail moves 2.3 mV.
+    time = time_axis(BROWNOUT_END, STEP)
+    vout = brownout_wave(time) + slow_tail(time, RETURN, 0.005 * math.exp((BROWNOUT_END - RETURN) / (40 * US)), 40 * US)
+    line_case(tmp_path, [vout], [line_step_wave(time_axis(LINE_END, STEP))])
+    _, output, _ = run_meas("line_transient", tmp_path)
+    found = figures("line_transient", tmp_path)
+    assert found["brownout_recovery_us"] == 1000
+    assert "v(vout) over the 15 us before 240 us spreads by" in output
+
+
+def test_brownout_fast_tail_reads_its_time(tmp_path):
+    # 76 mV decaying with 10 us, faster than tau, after the 96 mV overshoot of 4 us
+    time = time_axis(BROWNOUT_END, STEP)
+    vout = brownout_wave(time) + slow_tail(time, RETURN, 0.076, 10 * US)
+    line_case(tmp_path, [vout], [line_step_wave(time_axis(LINE_END, STEP))])
+    expected = settled_at(lambda t: 0.096 * math.exp(-t / (4 * US)) + 0.076 * math.exp(-t / (10 * US)), 0.012)
+    assert 19 < expected < 19.5
+    assert figures("line_transient", tmp_path)["brownout_recovery_us"] == pytest.approx(expected, rel=2e-3)
 
 
 @pytest.mark.parametrize("window", ["before", "high", "after"])

@@ -136,6 +136,8 @@ def test_reader_takes_ngspice_output(tmp_path):
         (" time v(vout)\n 0 1\n 1 nan\n", "not finite"),
         (" time v(vout)\n 0 1\n 1 2\n 0 1\n 1 2\n", "decreases"),
         (" time v(vout) v(vout) v(vout)\n 0 1 2 3\n 1 2 3 4\n", "more than once"),
+        (" time v(vout)\n 0 1\n 1 2\n 2 1.19", "last line is cut"),
+        (" time v(vout)\n 0 1\n 1 2\n 2\n", "1 fields, header has 2"),
     ],
 )
 def test_reader_refuses_garbled_files(tmp_path, text, message):
@@ -181,6 +183,58 @@ def test_manifest_refuses_numbers_that_are_not_plain(tmp_path, value):
         line.value("nominal")
     with pytest.raises(MeasError, match="no key load"):
         line.value("load")
+
+
+# Record ends
+
+def stop_case(directory, stop, text=None):
+    write_record(directory / "r.txt", "time", time_axis(100e-6, 1e-6), {"v(vout)": np.ones(101)})
+    if text is not None:
+        (directory / "r.txt").write_text(text((directory / "r.txt").read_text()))
+    stop_field = "" if stop is None else f" stop={stop}"
+    (directory / "x.manifest").write_text(f"file=r.txt{stop_field}\n")
+    return Manifest(str(directory), "x").lines[0]
+
+
+def test_record_ends_at_its_stop(tmp_path):
+    # the rounding of wrdata's digits and of the manifest's own printing of the time
+    for stop in ("100e-6", "0.0001", "1.0000001e-4", "0.99999990e-4"):
+        assert stop_case(tmp_path, stop).record("file", "time").x[-1] == pytest.approx(100e-6)
+
+
+@pytest.mark.parametrize(
+    "stop, message",
+    [
+        ("120e-6", "ends at time 0.0001, short of stop=0.00012"),
+        ("1.0002e-4", "short of stop"),
+        ("80e-6", "ends at time 0.0001, past stop=8e-05"),
+        ("0.9998e-4", "past stop"),
+        ("0", "stop=0 is not positive"),
+        ("-100e-6", "is not positive"),
+        ("100u", "stop: 100u is not a plain number"),
+        (None, "no key stop"),
+    ],
+)
+def test_record_short_of_or_past_its_stop_fails(tmp_path, stop, message):
+    line = stop_case(tmp_path, stop)
+    with pytest.raises(MeasError, match=re.escape(message)):
+        line.record("file", "time")
+
+
+@pytest.mark.parametrize(
+    "cut, message",
+    [
+        (lambda text: text.rstrip("\n")[:-4], "last line is cut"),
+        (lambda text: text.rstrip("\n"), "last line is cut"),
+        (lambda text: text[: text.rindex("1.00000000e-04")] + "1.00000000e-04\n", "1 fields, header has 2"),
+        (lambda text: "".join(text.splitlines(keepends=True)[:51]), "ends at time 4.9e-05, short of stop"),
+    ],
+    ids=["inside_a_number", "no_newline", "short_last_line", "whole_lines"],
+)
+def test_cut_record_fails(tmp_path, cut, message):
+    line = stop_case(tmp_path, "100e-6", cut)
+    with pytest.raises(MeasError, match=re.escape(message)):
+        line.record("file", "time")
 
 
 def test_manifest_missing(tmp_path):

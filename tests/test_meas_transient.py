@@ -8,6 +8,19 @@ from test_meas_records import fails, figures, run_meas, time_axis, write_manifes
 US = 1e-6
 
 
+def slow_tail(time, edge, amplitude, decay):
+    return np.where(time > edge, amplitude * np.exp(-np.maximum(time - edge, 0.0) / decay), 0.0)
+
+
+def settled_at(distance, band, last=1e-3):
+    """Time in us after which a falling distance from the final value stays under band, by bisection."""
+    low, high = 0.0, last
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if distance(middle) > band else (low, middle)
+    return low / US
+
+
 # Regulate
 
 def regulate_case(directory, levels, nominal=1.2, ripple=0.0):
@@ -18,7 +31,7 @@ def regulate_case(directory, levels, nominal=1.2, ripple=0.0):
         vout = np.where(time < 40 * US, 0.0, np.where(time > 90 * US, nominal * 1.2, level))
         vout = vout + 0.5 * ripple * nominal * np.sin(2 * np.pi * 100e3 * time)
         write_record(directory / f"reg{index}.txt", "time", time, {"v(vout)": vout})
-        lines.append({"file": f"reg{index}.txt", "nominal": nominal, "t0": 50e-6, "t1": 80e-6})
+        lines.append({"file": f"reg{index}.txt", "nominal": nominal, "t0": 50e-6, "t1": 80e-6, "stop": 100e-6})
     write_manifest(directory, "regulate", lines)
 
 
@@ -36,6 +49,19 @@ def test_regulate_error_below_nominal(tmp_path):
 def test_regulate_keeps_worst_sign(tmp_path, levels):
     regulate_case(tmp_path, levels)
     assert figures("regulate", tmp_path)["error_pct"] == pytest.approx(-2.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("cut", [False, True])
+def test_regulate_record_cut_inside_its_last_number(tmp_path, cut):
+    # the last value is 1.44 V, outside the window, and reads as a number with its digits cut
+    regulate_case(tmp_path, [1.2 * 1.02])
+    path = tmp_path / "reg0.txt"
+    if cut:
+        path.write_text(path.read_text().rstrip("\n")[:-10])
+        assert path.read_text().endswith(" 1.44")
+        assert "last line is cut" in fails("regulate", tmp_path)
+    else:
+        assert figures("regulate", tmp_path)["error_pct"] == pytest.approx(2.0, rel=1e-4)
 
 
 @pytest.mark.parametrize("share, error", [(0.08, 100), (0.012, 100), (0.008, 2.0)])
@@ -79,7 +105,7 @@ def dc_case(directory, plateaus, nominal=1.2, ripple=None):
         source[inside] = vin
         lines.append(
             {"file": "dc.txt", "nominal": nominal, "vin": vin, "load": load, "vref": vref,
-             "t0": start + 5 * US, "t1": start + 14 * US}
+             "t0": start + 5 * US, "t1": start + 14 * US, "stop": 15 * US * len(plateaus)}
         )
     # amplifier nodes: folding node at 0.1 V, output mirror 0.3 V under the input
     fold = np.full_like(time, 0.1)
@@ -242,13 +268,13 @@ def load_step_case(directory, waves, pulses=None, nominal=1.2, tau=TAU, edges=No
     for index, vout in enumerate(waves):
         write_record(directory / f"step{index}.txt", "time", time_axis(END, STEP), {"v(vout)": vout})
         lines.append({"file": f"step{index}.txt", "nominal": nominal, "vin": 2.5 + index, "kind": "step",
-                      "tau": tau, "t_on": 0, "t_rise": rise, "t_fall": fall, "t_ring": reference})
+                      "tau": tau, "t_on": 0, "t_rise": rise, "t_fall": fall, "t_ring": reference, "stop": END})
     if pulses is None:
         pulses = [pulse_wave(time_axis(PULSE_END, STEP), nominal)]
     for index, vout in enumerate(pulses):
         write_record(directory / f"pulse{index}.txt", "time", time_axis(PULSE_END, STEP), {"v(vout)": vout})
         lines.append({"file": f"pulse{index}.txt", "nominal": nominal, "vin": 2.5 + index, "kind": "pulse",
-                      "tau": tau, "t_on": 0, "t_pulse": PULSE})
+                      "tau": tau, "t_on": 0, "t_pulse": PULSE, "stop": PULSE_END})
     write_manifest(directory, "load_step", lines)
 
 
@@ -351,11 +377,18 @@ def test_load_step_oscillation_inside_the_band(tmp_path, amplitude, check):
 
 
 @pytest.mark.parametrize(
-    "slope, notes",
-    [(0.4e3, []), (0.8e3, ["spreads by 0.0016 V"]), (1.5e3, ["spreads by 0.003 V", "drifts by -0.0015 V"])],
+    "slope, notes, span_notes",
+    [
+        (0.1e3, [], []),
+        (0.4e3, [], ["spreads by 0.004 V", "drifts by -0.002333 V"]),
+        (0.8e3, ["spreads by 0.0016 V"], ["spreads by 0.008 V", "drifts by -0.004667 V"]),
+        (1.5e3, ["spreads by 0.003 V", "drifts by -0.0015 V"], ["spreads by 0.015 V", "drifts by -0.00875 V"]),
+    ],
 )
-def test_load_step_slow_tail(tmp_path, slope, notes):
-    # a ramp over the last 10 us before the falling edge: the loaded window spreads by twice its drift
+def test_load_step_slow_tail(tmp_path, slope, notes, span_notes):
+    # A ramp over the last 10 us before the falling edge. The 2 us loaded window spreads by twice its
+    # drift. The 15 us (one tau) before the edge spread by the whole ramp, and their second half sits
+    # 5.83 us of the ramp under their first.
     time = time_axis(END, STEP)
     vout = load_step_wave(time)
     tail = (time > FALL - 10 * US) & (time <= FALL)
@@ -363,14 +396,50 @@ def test_load_step_slow_tail(tmp_path, slope, notes):
     load_step_case(tmp_path, [vout])
     _, output, _ = run_meas("load_step", tmp_path)
     settling = figures("load_step", tmp_path)["settling_us"]
-    for check in ("spreads by", "drifts by"):
-        expected = [note for note in notes if note.startswith(check)]
-        assert (f"vout before t_fall {check}" in output) == bool(expected)
-        if expected:
-            assert f"vout before t_fall {expected[0]}" in output
-    assert (settling == 1000) == bool(notes)
-    if not notes:
+    for window, expected_notes in (("vout before t_fall", notes), ("v(vout) over the 15 us before 160 us", span_notes)):
+        for check in ("spreads by", "drifts by"):
+            expected = [note for note in expected_notes if note.startswith(check)]
+            assert (f"{window} {check}" in output) == bool(expected)
+            if expected:
+                assert f"{window} {expected[0]}" in output
+    assert (settling == 1000) == bool(notes or span_notes)
+    if not (notes or span_notes):
         assert 2 < settling < 4
+
+
+def tail_step(time, amplitude, decay):
+    # the step of load_step_wave onto 1.2 V, with a tail under the loaded value from the rising edge
+    return load_step_wave(time, loaded=1.2) - slow_tail(time, RISE, amplitude, decay)
+
+
+# The loaded window ends 80 us after the rising edge, and its final value must be flat over the
+# 15 us (one tau) before the falling edge, 145..160 us.
+SLOW_TAIL = 0.012 * math.exp(22 / 40)
+
+
+def test_load_step_slow_tail_fails(tmp_path):
+    # 20.8 mV decaying with 40 us leaves the 12 mV band 22.0 us after the edge. At the falling edge
+    # 2.8 mV of it is left, so the last 2 us alone read 13.7 us; over 15 us it moves 1.28 mV, more
+    # than a tenth of the band.
+    load_step_case(tmp_path, [tail_step(time_axis(END, STEP), SLOW_TAIL, 40 * US)])
+    _, output, _ = run_meas("load_step", tmp_path)
+    assert figures("load_step", tmp_path)["settling_us"] == 1000
+    assert "v(vout) over the 15 us before 160 us spreads by" in output
+
+
+def test_load_step_fast_tail_reads_its_time(tmp_path):
+    # 40 mV decaying with 10 us, faster than tau, on top of the 80 mV dip of 2 us
+    load_step_case(tmp_path, [tail_step(time_axis(END, STEP), 0.04, 10 * US)])
+    expected = settled_at(lambda t: 0.08 * math.exp(-t / (2 * US)) + 0.04 * math.exp(-t / (10 * US)), 0.012)
+    assert 12.0 < expected < 12.5
+    assert figures("load_step", tmp_path)["settling_us"] == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_load_step_slow_tail_in_either_line(tmp_path, order):
+    time = time_axis(END, STEP)
+    load_step_case(tmp_path, [tail_step(time, 0.04, 10 * US), tail_step(time, SLOW_TAIL, 40 * US)][::order])
+    assert figures("load_step", tmp_path)["settling_us"] == 1000
 
 
 @pytest.mark.parametrize("share, rippled", [(0.012, True), (0.008, False)])
@@ -509,7 +578,7 @@ def startup_case(directory, waves, nominal=1.2, tau=TAU):
     for index, (kind, vout) in enumerate(waves):
         write_record(directory / f"start{index}.txt", "time", time_axis(STARTUP_END, step=100e-9), {"v(vout)": vout})
         lines.append({"file": f"start{index}.txt", "nominal": nominal, "kind": kind, "tau": tau,
-                      "t0": 10e-6, "t_short": 100e-6})
+                      "t0": 10e-6, "t_short": 100e-6, "stop": STARTUP_END})
     write_manifest(directory, "startup", lines)
 
 
@@ -614,6 +683,39 @@ def test_startup_record_outlasts_the_filter(tmp_path, tau, passes):
         assert "after t_short, less than 5 tau" in fails("startup", tmp_path)
 
 
+# The final value of a start-up record of 200 us must be flat over the 15 us (one tau) before its end,
+# 185..200 us.
+
+@pytest.mark.parametrize("kind", ["held", "short"])
+def test_startup_slow_tail(tmp_path, kind):
+    # A tail decaying with 40 us leaves 5 mV at the end, so the last 5 us alone read the 1% band 14.6 us
+    # early (140.4 against 155.0 us for the held start, 50.4 against 65.0 us for the short). Over 15 us
+    # the tail moves 2.3 mV.
+    time = time_axis(STARTUP_END, step=100e-9)
+    waves = startup_waves(time)
+    start = {"held": 10e-6, "short": 100e-6}[kind]
+    amplitude = 0.005 * math.exp((STARTUP_END - start) / (40 * US))
+    index = [name for name, _ in waves].index(kind)
+    waves[index] = (kind, waves[index][1] - slow_tail(time, start, amplitude, 40 * US))
+    startup_case(tmp_path, waves)
+    _, output, _ = run_meas("startup", tmp_path)
+    found = figures("startup", tmp_path)
+    figure = {"held": "held_settling_us", "short": "short_recovery_us"}[kind]
+    assert found[figure] == 1000
+    assert "v(vout) over the 15 us before 200 us spreads by" in output
+    for other in {"settling_us", "held_settling_us", "short_recovery_us"} - {figure}:
+        assert found[other] < 100
+
+
+def test_startup_fast_tail_reads_its_time(tmp_path):
+    # a held start of 10 us, faster than tau, reads 10 ln(100) us
+    time = time_axis(STARTUP_END, step=100e-9)
+    waves = startup_waves(time)
+    waves[1] = ("held", rise_wave(time, 10e-6, 10 * US))
+    startup_case(tmp_path, waves)
+    assert figures("startup", tmp_path)["held_settling_us"] == pytest.approx(10 * math.log(100), rel=2e-3)
+
+
 def test_startup_never_enters_the_band(tmp_path):
     time = time_axis(STARTUP_END, step=100e-9)
     ringing = np.where(time < 10 * US, 0.0, 1.2 + 0.05 * np.sin(2 * np.pi * time / (3 * US)))
@@ -625,6 +727,24 @@ def test_startup_final_off_nominal(tmp_path):
     time = time_axis(STARTUP_END, step=100e-9)
     startup_case(tmp_path, [("ramp", ramp_wave(time, final=1.1))] + startup_waves(time)[1:])
     assert figures("startup", tmp_path)["settling_us"] == 1000
+
+
+@pytest.mark.parametrize("kind", ["ramp", "held"])
+@pytest.mark.parametrize("cut", [False, True])
+def test_startup_record_cut_at_100_us(tmp_path, kind, cut):
+    # A run that dies at 100 us leaves whole lines, settled by then, and the final window follows the
+    # record's end.
+    time = time_axis(STARTUP_END, step=100e-9)
+    startup_case(tmp_path, startup_waves(time))
+    path = tmp_path / f"start{['ramp', 'held'].index(kind)}.txt"
+    if cut:
+        lines = path.read_text().splitlines(keepends=True)
+        path.write_text("".join(lines[: 1 + 1001]))
+        assert "ends at time 0.0001, short of stop=0.0002" in fails("startup", tmp_path)
+    else:
+        found = figures("startup", tmp_path)
+        assert found["settling_us"] == pytest.approx(10 + 4 * math.log(0.05 / 0.01), rel=1e-2)
+        assert found["held_settling_us"] == pytest.approx(3 * math.log(100), rel=1e-2)
 
 
 @pytest.mark.parametrize("missing", ["ramp", "held", "short"])
@@ -644,7 +764,7 @@ def quiescent_case(directory, currents, vout=1.2, ripple=0.0):
         supply = np.where(time < 40 * US, -2e-3, -current)
         output = vout + 0.5 * ripple * 1.2 * np.sin(2 * np.pi * time / (2 * US))
         write_record(directory / f"iq{index}.txt", "time", time, {"i(vsupply)": supply, "v(vout)": output})
-        lines.append({"file": f"iq{index}.txt", "t0": 50e-6, "t1": 100e-6, "nominal": 1.2})
+        lines.append({"file": f"iq{index}.txt", "t0": 50e-6, "t1": 100e-6, "nominal": 1.2, "stop": 100e-6})
     write_manifest(directory, "quiescent", lines)
 
 
@@ -677,7 +797,7 @@ def test_quiescent_ripple(tmp_path, share, current):
 
 # Current reference start-up
 
-BIAS_END = 100e-6
+BIAS_END = 120e-6
 
 
 def bias_wave(time, ramp_end=10e-6, final=2e-6, tau=US):
@@ -688,7 +808,7 @@ def bias_case(directory, waves, tau=TAU):
     lines = []
     for index, current in enumerate(waves):
         write_record(directory / f"bias{index}.txt", "time", time_axis(BIAS_END, step=20e-9), {"i(vamp)": current})
-        lines.append({"file": f"bias{index}.txt", "t_end": 10e-6, "expected": 2e-6, "tau": tau})
+        lines.append({"file": f"bias{index}.txt", "t_end": 10e-6, "expected": 2e-6, "tau": tau, "stop": BIAS_END})
     write_manifest(directory, "bias_start", lines)
 
 
@@ -731,16 +851,55 @@ def test_bias_start_final_current_must_be_flat(tmp_path, share, check):
     settling = figures("bias_start", tmp_path)["settling_us"]
     if check:
         assert settling == 1000
-        assert f"current in the last 2 us {check}" in output
+        assert f"current in the last 20 us {check}" in output
     else:
         assert settling == pytest.approx(math.log(14), rel=1e-2)
 
 
-@pytest.mark.parametrize("tau, passes", [(17.5e-6, True), (18e-6, False)])
+@pytest.mark.parametrize("tau, passes", [(17.8e-6, True), (18.2e-6, False)])
 def test_bias_start_record_outlasts_the_filter(tmp_path, tau, passes):
-    # the final window starts 88 us after the ramp's end
+    # the final window starts 90 us after the ramp's end
     bias_case(tmp_path, [bias_wave(time_axis(BIAS_END, step=20e-9))], tau=tau)
     if passes:
         assert figures("bias_start", tmp_path)
     else:
         assert "after t_end, less than 5 tau" in fails("bias_start", tmp_path)
+
+
+def test_bias_start_slow_tail(tmp_path):
+    # 0.39 uA under the final current, decaying with 40 us from the ramp's end, leaves the 5% band
+    # 54.5 us after it. 25 nA is left at the end, so the last 2 us alone read 45.8 us. The final window
+    # of 20 us (100..120 us, longer than tau) sees the tail move by 16 nA, more than a tenth of the band.
+    time = time_axis(BIAS_END, step=20e-9)
+    current = bias_wave(time) - slow_tail(time, 10e-6, 25e-9 * math.exp(110 / 40), 40 * US)
+    bias_case(tmp_path, [current])
+    _, output, _ = run_meas("bias_start", tmp_path)
+    assert figures("bias_start", tmp_path)["settling_us"] == 1000
+    assert "current in the last 20 us spreads by" in output
+
+
+def test_bias_start_fast_tail(tmp_path):
+    # 0.6 uA decaying with 10 us, faster than tau, reads its true time
+    time = time_axis(BIAS_END, step=20e-9)
+    bias_case(tmp_path, [bias_wave(time) - slow_tail(time, 10e-6, 0.6e-6, 10 * US)])
+    expected = settled_at(lambda t: 1.4e-6 * math.exp(-t / US) + 0.6e-6 * math.exp(-t / (10 * US)), 0.1e-6)
+    assert expected == pytest.approx(10 * math.log(6), rel=1e-3)
+    assert figures("bias_start", tmp_path)["settling_us"] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency", [200e3, 50e3])
+@pytest.mark.parametrize("share, check", [(0.006, "spreads by"), (0.012, "ripples by"), (0.004, None)])
+def test_bias_start_slow_oscillation(tmp_path, frequency, share, check):
+    # An oscillation from 50 us on, share of the expected 2 uA peak to peak, with a crest 1 us before
+    # the end: a 2 us window holds 0.4 of a 200 kHz period about the crest and sees 35% of its swing.
+    # The 20 us window holds four periods of 200 kHz and one of 50 kHz.
+    time = time_axis(BIAS_END, step=20e-9)
+    swing = 0.5 * share * 2e-6 * np.cos(2 * np.pi * frequency * (time - (BIAS_END - US)))
+    bias_case(tmp_path, [bias_wave(time) + np.where(time > 50 * US, swing, 0.0)])
+    _, output, _ = run_meas("bias_start", tmp_path)
+    settling = figures("bias_start", tmp_path)["settling_us"]
+    if check:
+        assert settling == 1000
+        assert f"current in the last 20 us {check}" in output
+    else:
+        assert settling == pytest.approx(math.log(14), rel=1e-2)
