@@ -15,15 +15,24 @@ then imaginary, under the same name.
 
 Next to the records the deck writes ``BENCH.manifest``. It has one line per
 condition, made of ``key=value`` fields separated by spaces. Values are plain
-numbers in SI units (``load=1e-3``, not ``1m``) or file names. Every line carries
-``nominal``, the output voltage that the range selects (1.2 or 1.8).
+numbers in SI units (``load=1e-3``, not ``1m``) or file names. Every line of a
+regulator bench carries ``nominal``, the output voltage that the range selects
+(1.2 or 1.8).
 
-A missing manifest, a missing file, a missing key, a missing column, a
-record that does not cover its window, or a manifest without the lines that
-one of the bench's figures needs (for example no ``vref=0.64`` line for the
-reference step) stops the post script with a non-zero exit, so the run fails.
-A record that is complete but shows a dead or wrong circuit gives a figure
-that fails its row.
+Every line also carries ``stop``, the last x value of its records: the stop
+time of the deck's ``tran`` (``stop=150e-6``) or the end frequency of its
+``ac`` sweep (``stop=1e9``). A record must end at ``stop`` to within one part
+in a million and its last line must end with a newline. A run that dies while
+writing leaves a record that stops short or a last line cut inside a number,
+and neither may be read as a whole record.
+
+A missing manifest, a missing file, a missing key, a missing column, a line
+of a record that does not parse to the header's width, a record that does not
+end at its ``stop``, a record that does not cover its window, or a manifest
+without the lines that one of the bench's figures needs (for example no
+``vref=0.64`` line for the reference step) stops the post script with a
+non-zero exit, so the run fails. A record that is complete but shows a dead or
+wrong circuit gives a figure that fails its row.
 
 Windows and final values
 ------------------------
@@ -37,8 +46,18 @@ rippling output.
 A settling figure also needs a flat final value. The spread (maximum less
 minimum) of the final window and its drift (the mean of its second half less
 that of its first) must each stay within a tenth of the settling band, or the
-figure fails with a note that names the check. A sustained oscillation inside
-the band therefore never reads as settled.
+figure fails with a note that names the check. The same holds over the last
+``tau`` before the window's end, or over the final window where that is
+longer. A tail slower than ``tau`` moves too little within a final window of
+2 or 5 us to show, and would read as settled early, while a tail faster than
+``tau`` has almost nothing left to move five ``tau`` after its event. A
+sustained oscillation inside the band never reads as settled either.
+
+The final window is the 2 us before the falling edge for the load step, the
+last 5 us of the record for start-up and the brown-out, and the last 20 us for
+bias_start. The bias_start window holds four periods of 200 kHz, so an
+oscillation of the current reference at 50 kHz or faster shows its whole
+swing in the window.
 
 The slowest internal filter (the amplifier's reference filter, 0.93 MOhm and
 10 pF, about 9 us at tt) must have settled before a level is read. Benches
@@ -53,8 +72,23 @@ ringing share, a recovery) need the output within 3% of nominal before and
 after the event. Otherwise they print a value that fails the row, such as
 1000 for an upper limit or 0 for the lowest output of a dip.
 
+Loop gains
+----------
+
+The main loop's margin reads -180 degrees unless the loop gain at the lowest
+frequency is above 1, has a positive real part and lies within 45 degrees of
+the real axis. The inner loops do not start from a positive DC gain: the
+Miller and drive loops start from zero through a capacitor, and the
+adaptive-bias loop from a small negative value. Their margin is the angle
+between T and -1 at every crossing of |T| = 1, and 180 degrees where |T|
+stays under 1. Where an inner loop's gain at the lowest frequency is 1 or
+more, it must be positive and real in the same sense as the main loop's, or
+the margin reads -180 degrees with a note that gives the value.
+
 Manifest keys by bench
 ----------------------
+
+Every line carries ``stop`` besides the keys below.
 
 .. list-table::
    :header-rows: 1
@@ -62,48 +96,56 @@ Manifest keys by bench
    * - bench
      - line keys
      - columns
-   * - regulate
+   * - regulate, sense_open
      - ``file nominal t0 t1``
      - ``v(vout)``
    * - dc
      - ``file nominal vin load vref t0 t1``
-     - ``v(vout)``, ``v(xdut.xcore.gate)``, ``v(xdut.xcore.xpass.vs)``
+     - ``v(vout)``, ``v(xdut.xcore.gate)``, ``v(xdut.xcore.xpass.vs)``,
+       ``v(xdut.xcore.xamp.fold)``, ``v(xdut.xcore.xamp.source_right)``
    * - loop
-     - ``file_v file_i nominal vin load cl vout_op``
+     - ``file_v file_i nominal vin load cl vout_op ref_op``
      - ``v(x)``, ``i(vprobe)``
    * - inner_loops
      - ``loop file_v file_i nominal vin load cl vout_op ref_op``
      - ``v(x_LOOP)``, ``i(vprobe_LOOP)`` for LOOP of ``miller``, ``adaptive``, ``drive``
    * - boost_loop
-     - ``loop file_v file_i nominal vin load cl vout_op ref_op return_current``
+     - ``loop file_v file_i nominal vin load cl vout_op ref_op``
      - ``v(x_boost)``, ``i(vprobe_boost)``
-   * - sense_open
-     - ``file nominal vin load t0 t1``
-     - ``v(vout)``
    * - psrr
-     - ``file nominal vin load cl vout_op use``
+     - ``file nominal vin load cl vout_op ref_op use``
      - ``v(vout)``, ``v(vdd)``
    * - load_step, ``kind=step``
-     - ``file nominal vin kind tau t_on t_rise t_fall t_ring``
+     - ``file nominal kind tau t_on t_rise t_fall t_ring``
      - ``v(vout)``
    * - load_step, ``kind=pulse``
-     - ``file nominal vin kind tau t_on t_pulse``
+     - ``file nominal kind tau t_on t_pulse``
      - ``v(vout)``
-   * - startup
-     - ``file nominal kind tau t0 t_short``
+   * - startup, ``kind=ramp`` or ``kind=held``
+     - ``file nominal kind tau t0``
+     - ``v(vout)``
+   * - startup, ``kind=short``
+     - ``file nominal kind tau t_short``
      - ``v(vout)``
    * - quiescent
-     - ``file t0 t1 nominal``
+     - ``file nominal t0 t1``
      - ``i(vsupply)``, ``v(vout)``
    * - bias_start
      - ``file tau t_end expected``
      - ``i(vamp)``
    * - line_transient, ``kind=brownout``
-     - ``file nominal kind vin load tau t_on t_drop t_return``
+     - ``file nominal kind tau t_on t_drop t_return``
      - ``v(vout)``
    * - line_transient, ``kind=line_step``
-     - ``file nominal kind vin load tau t_on t_up t_down``
+     - ``file nominal kind tau t_on t_up t_down``
      - ``v(vout)``
+
+The decks write a few more keys, which meas does not check. The load_step
+lines give ``vin``, the sense_open and line_transient lines ``vin`` and
+``load``, the startup lines both ``t0`` and ``t_short``, and the
+boost_loop lines give ``return_current``, the fixed current into the gate
+that stands in for the servo during the loop runs. Some of them label the
+condition in the printed notes.
 
 The inner-loop deck holds three regulators, each with one loop opened at a
 port pair that oveldo_core joins, and writes the three probes of one
