@@ -21,8 +21,9 @@ rstrap_low sel 0 {sel > 0.5 ? 1e12 : 1}
 xbias vdd 0 iamp igate ibleed bias_reference
 xgatebias vdd vout vg igate 0 gate_bias
 xamp vdd 0 fb vref gate iamp error_amp
-xpass vdd vg gate vout vout vout x_boost slew_down slew_up boost_down ibleed iamp 0 pass_stage
+xpass vdd vg gate vout vout vout x_boost slew_down slew_up boost_down boost_hold ibleed iamp 0 pass_stage
 xdivider vout vout fb sel vdd 0 feedback_divider
+xclamp vdd vout vout vref sel ibleed boost_hold 0 release_clamp
 vprobe_boost x_boost vout dc 0 ac {tv}
 iprobe_boost 0 x_boost dc 0 ac {ti}
 iforce_down slew_down 0 {force}

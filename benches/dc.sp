@@ -16,7 +16,10 @@ rstrap_high vdd selpin {sel > 0.5 ? 1 : 1e12}
 rstrap_low selpin 0 {sel > 0.5 ? 1e12 : 1}
 
 .include cells/oveldo.spice
-xdut vdd vout vout vref selpin 0 oveldo
+xdut vdd vout vout clamp vout vref selpin 0 oveldo_core
+
+* the release clamp's current, which must stay near zero in regulation
+vclamp clamp vout 0
 
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
 iload vout 0 pwl(0 0 130u 0 131u 1m 350u 1m 351u 0)
@@ -25,9 +28,9 @@ iload vout 0 pwl(0 0 130u 0 131u 1m 350u 1m 351u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(xdut.xcore.gate) v(xdut.xcore.xpass.vs) v(xdut.xcore.xamp.fold) v(xdut.xcore.xamp.source_right)
+save v(vout) v(xdut.gate) v(xdut.xpass.vs) v(xdut.xamp.fold) v(xdut.xamp.source_right) i(vclamp)
 tran 100n 510u uic
-wrdata dc.txt v(vout) v(xdut.xcore.gate) v(xdut.xcore.xpass.vs) v(xdut.xcore.xamp.fold) v(xdut.xcore.xamp.source_right)
+wrdata dc.txt v(vout) v(xdut.gate) v(xdut.xpass.vs) v(xdut.xamp.fold) v(xdut.xamp.source_right) i(vclamp)
 let nominal = 1.2 + 0.6*sel_value
 let vmin = 2.5 + 0.5*sel_value
 echo "file=dc.txt nominal=$&nominal vin=$&vmin load=0 vref=0.6 t0=110e-6 t1=130e-6 stop=510e-6" > dc.manifest

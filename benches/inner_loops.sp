@@ -18,8 +18,9 @@ rstrap_low_m sel_m 0 {sel > 0.5 ? 1e12 : 1}
 xbias_m vdd_m 0 iamp_m igate_m ibleed_m bias_reference
 xgatebias_m vdd_m vout_m vg_m igate_m 0 gate_bias
 xamp_m vdd_m 0 fb_m vref_m gate_m iamp_m error_amp
-xpass_m vdd_m vg_m gate_m vout_m x_miller vout_m vout_m slew_down_m slew_up_m boost_down_m ibleed_m iamp_m 0 pass_stage
+xpass_m vdd_m vg_m gate_m vout_m x_miller vout_m vout_m slew_down_m slew_up_m boost_down_m boost_hold_m ibleed_m iamp_m 0 pass_stage
 xdivider_m vout_m vout_m fb_m sel_m vdd_m 0 feedback_divider
+xclamp_m vdd_m vout_m vout_m vref_m sel_m ibleed_m boost_hold_m 0 release_clamp
 vprobe_miller x_miller vout_m dc 0 ac {tv}
 iprobe_miller 0 x_miller dc 0 ac {ti}
 xcload_m vout_m 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
@@ -33,8 +34,9 @@ rstrap_low_a sel_a 0 {sel > 0.5 ? 1e12 : 1}
 xbias_a vdd_a 0 x_adaptive igate_a ibleed_a bias_reference
 xgatebias_a vdd_a vout_a vg_a igate_a 0 gate_bias
 xamp_a vdd_a 0 fb_a vref_a gate_a x_adaptive error_amp
-xpass_a vdd_a vg_a gate_a vout_a vout_a vout_a vout_a slew_down_a slew_up_a boost_down_a ibleed_a adapt_a 0 pass_stage
+xpass_a vdd_a vg_a gate_a vout_a vout_a vout_a vout_a slew_down_a slew_up_a boost_down_a boost_hold_a ibleed_a adapt_a 0 pass_stage
 xdivider_a vout_a vout_a fb_a sel_a vdd_a 0 feedback_divider
+xclamp_a vdd_a vout_a vout_a vref_a sel_a ibleed_a boost_hold_a 0 release_clamp
 vprobe_adaptive x_adaptive adapt_a dc 0 ac {tv}
 iprobe_adaptive 0 x_adaptive dc 0 ac {ti}
 xcload_a vout_a 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
@@ -51,8 +53,9 @@ rstrap_low_d sel_d 0 {sel > 0.5 ? 1e12 : 1}
 xbias_d vdd_d 0 iamp_d igate_d ibleed_d bias_reference
 xgatebias_d vdd_d vout_d vg_d igate_d 0 gate_bias
 xamp_d vdd_d 0 fb_d vref_d gate_d iamp_d error_amp
-xpass_d vdd_d vg_d gate_d vout_d vout_d vout_d x_drive slew_down_d slew_up_d boost_down_d ibleed_d iamp_d 0 pass_stage
+xpass_d vdd_d vg_d gate_d vout_d vout_d vout_d x_drive slew_down_d slew_up_d boost_down_d boost_hold_d ibleed_d iamp_d 0 pass_stage
 xdivider_d vout_d vout_d fb_d sel_d vdd_d 0 feedback_divider
+xclamp_d vdd_d vout_d vout_d vref_d sel_d ibleed_d boost_hold_d 0 release_clamp
 vprobe_drive x_drive vout_d dc 0 ac {tv}
 iprobe_drive 0 x_drive dc 0 ac {ti}
 iforce_down slew_down_d 0 {force}

@@ -13,7 +13,7 @@ rstrap_low selpin 0 {sel > 0.5 ? 1e12 : 1}
 
 * the probe sits between the pass drain and everything else on VOUT
 .include cells/oveldo.spice
-xdut vdd drain x x vref selpin 0 oveldo_core
+xdut vdd drain x x x vref selpin 0 oveldo_core
 vprobe x drain dc 0 ac {tv}
 iprobe 0 x dc 0 ac {ti}
 

@@ -1,8 +1,9 @@
 * Follower pre-regulator, pass device and bleed
 * MILLER and SLEW are joined to DRAIN and VOUT one level up, and SLEW_DOWN, SLEW_UP and
 * BOOST_DOWN are left open there: they let a bench break the Miller and gate-drive loops
-* and bias the drive as it is biased while slewing.
-.subckt pass_stage VIN VG GATE DRAIN MILLER VOUT SLEW SLEW_DOWN SLEW_UP BOOST_DOWN IBLEED ADAPT GND
+* and bias the drive as it is biased while slewing. BOOST_HOLD is the boost's output
+* mirror, which the release clamp shorts while it conveys.
+.subckt pass_stage VIN VG GATE DRAIN MILLER VOUT SLEW SLEW_DOWN SLEW_UP BOOST_DOWN BOOST_HOLD IBLEED ADAPT GND
 
 * native follower, VS about 0.65 V under VG at 1 mA
 * W=200 in 20 fingers of 10 um: VGS at 1 mA stays near 0.65 V with 2 V of body bias
@@ -23,7 +24,12 @@ xnulling GATE miller_mid GND sky130_fd_pr__res_high_po w=1 l=6
 * adaptive bias: one pass finger carries 1/50 of the pass current and three quarters of it is
 * drawn from the amplifier's bias input, so the amplifier's currents and bandwidth rise with
 * the load; the full copy left a 30 MHz peak at ss, 5 V, 1 mA
-xsense sense_drain GATE VS VS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsense sense_drain GATE sense_source VS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* about 5 kOhm of degeneration caps the copy near 40 uA
+* With an output short the copy otherwise rose to about 250 uA, the amplifier wound the
+* gate onto ground with ten times its normal current, and the output overshot to 120 %
+* on release.
+xsense_degeneration VS sense_source GND sky130_fd_pr__res_high_po w=1 l=15
 xsenseref sense_drain sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xsenseout ADAPT sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 
@@ -77,8 +83,8 @@ xcboost_down SLEW BOOST_DOWN sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7 ; 10 pF
 xboost_down boost_drain bias_down BOOST_DOWN GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrboost_down BOOST_DOWN GND GND sky130_fd_pr__res_high_po w=0.35 l=200
 xboost_pdiode boost_drain boost_drain VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xboost_pmirror boost_mid boost_drain VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xboost_threshold boost_mid IBLEED GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 uA threshold
-xboost_ndiode boost_mid boost_mid GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xboost_nmirror GATE boost_mid GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four times the diode
+xboost_pmirror BOOST_HOLD boost_drain VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xboost_threshold BOOST_HOLD IBLEED GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 uA threshold
+xboost_ndiode BOOST_HOLD BOOST_HOLD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xboost_nmirror GATE BOOST_HOLD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four times the diode
 .ends pass_stage

@@ -101,8 +101,8 @@ Every line carries ``stop`` besides the keys below.
      - ``v(vout)``
    * - dc
      - ``file nominal vin load vref t0 t1``
-     - ``v(vout)``, ``v(xdut.xcore.gate)``, ``v(xdut.xcore.xpass.vs)``,
-       ``v(xdut.xcore.xamp.fold)``, ``v(xdut.xcore.xamp.source_right)``
+     - ``v(vout)``, ``v(xdut.gate)``, ``v(xdut.xpass.vs)``,
+       ``v(xdut.xamp.fold)``, ``v(xdut.xamp.source_right)``
    * - loop
      - ``file_v file_i nominal vin load cl vout_op ref_op``
      - ``v(x)``, ``i(vprobe)``

@@ -7,6 +7,7 @@ from .records import Level, MeasError, check_outlasts, extreme, settle_time, win
 from .report import worst_signed
 
 MICRO = 1e-6
+NANO = 1e-9
 FAILED_SETTLING_US = 1000.0
 FAILED_ERROR_PCT = 100.0
 FAILED_HIGH = 1000.0
@@ -122,10 +123,12 @@ class Plateau:
         self.vout = level.mean
         self.ripple = level.spread
         self.ripple_problem = level.ripple_problem(self.nominal)
-        self.gate = Level(record, record.column("v(xdut.xcore.gate)"), start, end, "t0..t1").mean
-        self.source = Level(record, record.column("v(xdut.xcore.xpass.vs)"), start, end, "t0..t1").mean
-        self.fold = Level(record, record.column("v(xdut.xcore.xamp.fold)"), start, end, "t0..t1").mean
-        self.mirror = Level(record, record.column("v(xdut.xcore.xamp.source_right)"), start, end, "t0..t1").mean
+        self.gate = Level(record, record.column("v(xdut.gate)"), start, end, "t0..t1").mean
+        self.source = Level(record, record.column("v(xdut.xpass.vs)"), start, end, "t0..t1").mean
+        self.fold = Level(record, record.column("v(xdut.xamp.fold)"), start, end, "t0..t1").mean
+        self.mirror = Level(record, record.column("v(xdut.xamp.source_right)"), start, end, "t0..t1").mean
+        # ngspice counts the current that leaves VOUT into the clamp as negative in vclamp.
+        self.clamp = -Level(record, record.column("i(vclamp)"), start, end, "t0..t1").mean
 
     def describe(self):
         return (
@@ -133,7 +136,7 @@ class Plateau:
             f"VSD {self.source - self.vout:.4g} V, VSG {self.source - self.gate:.4g} V, "
             f"ripple {self.ripple * 1000:.4g} mV; amplifier output side: folding sink VDS {self.fold:.4g} V, "
             f"NMOS cascode VDS {self.gate - self.fold:.4g} V, PMOS cascode VSD {self.mirror - self.gate:.4g} V, "
-            f"mirror VSD {self.vin - self.mirror:.4g} V"
+            f"mirror VSD {self.vin - self.mirror:.4g} V; release clamp {self.clamp / MICRO:.4g} uA"
         )
 
 
@@ -192,6 +195,9 @@ def dc(manifest, report):
         report.figure("error_pct", FAILED_ERROR_PCT)
     else:
         report.figure("error_pct", worst_signed([(p.vout - p.nominal) / p.nominal * 100 for p in base]))
+
+    # Release clamp at rest
+    report.figure("clamp_rest_na", max(p.clamp for p in base) / NANO)
 
     # Load regulation
     vins = distinct(p.vin for p in base)

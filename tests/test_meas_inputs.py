@@ -65,7 +65,7 @@ USED = {
     "sense_open": ("t1", "v(vout)"),
     "inner_loops": ("ref_op", "i(vprobe_drive)"),
     "boost_loop": ("cl", "v(x_boost)"),
-    "dc": ("load", "v(xdut.xcore.gate)"),
+    "dc": ("load", "v(xdut.gate)"),
     "loop": ("nominal", "i(vprobe)"),
     "psrr": ("nominal", "v(vdd)"),
     "load_step": ("t_ring", "v(vout)"),
@@ -236,4 +236,4 @@ def test_module_prints_nothing_on_failure(tmp_path):
     result = run_module(["dc"], signoff_dir=tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "v(xdut.xcore.gate)" in result.stderr
+    assert "v(xdut.gate)" in result.stderr

@@ -86,18 +86,21 @@ DC_PLATEAUS = [
 ]
 
 
-def dc_case(directory, plateaus, nominal=1.2, ripple=None):
+def dc_case(directory, plateaus, nominal=1.2, ripple=None, clamp=None):
     # one record holds every plateau, 10 us each, with a 5 us settling gap in front
     time = time_axis(15 * US * len(plateaus), step=50e-9)
     vout = np.zeros_like(time)
     gate = np.zeros_like(time)
     source = np.zeros_like(time)
+    sink = np.zeros_like(time)
     lines = []
     for index, (vin, load, vref, level) in enumerate(plateaus):
         start = 15 * US * index
         inside = (time >= start) & (time <= start + 15 * US)
         settling = inside & (time < start + 5 * US)
         vout[inside] = level
+        if clamp and index in clamp:
+            sink[inside] = clamp[index]
         if ripple and index in ripple:
             vout[inside] += 0.5 * ripple[index] * nominal * np.sin(2 * np.pi * time[inside] / US)
         vout[settling] = level + 0.3
@@ -110,10 +113,11 @@ def dc_case(directory, plateaus, nominal=1.2, ripple=None):
     # amplifier nodes: folding node at 0.1 V, output mirror 0.3 V under the input
     fold = np.full_like(time, 0.1)
     mirror = source - 0.3
-    write_record(directory / "dc.txt", "time", time, {"v(vout)": vout, "v(xdut.xcore.gate)": gate,
-                                                      "v(xdut.xcore.xpass.vs)": source,
-                                                      "v(xdut.xcore.xamp.fold)": fold,
-                                                      "v(xdut.xcore.xamp.source_right)": mirror})
+    write_record(directory / "dc.txt", "time", time, {"v(vout)": vout, "v(xdut.gate)": gate,
+                                                      "v(xdut.xpass.vs)": source,
+                                                      "v(xdut.xamp.fold)": fold,
+                                                      "v(xdut.xamp.source_right)": mirror,
+                                                      "i(vclamp)": -sink})
     write_manifest(directory, "dc", lines)
 
 
@@ -137,6 +141,23 @@ def test_dc_figures(tmp_path, order):
     assert found["line_regulation_mv_per_v"] == pytest.approx(-3.0, rel=1e-4)
     # +5% at 2.5 V in, -2.5% at 5 V in
     assert found["ref_step_error_pct"] == pytest.approx(5.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dc_clamp_current_at_rest(tmp_path, order):
+    # 0.2 uA on the first plateau and 3 uA on the loaded one at 5 V; the reference step's
+    # plateau carries more but is not a rest state
+    clamp = {0: 0.2e-6, 5: 3e-6, 6: 50e-6}
+    if order < 0:
+        clamp = {len(DC_PLATEAUS) - 1 - index: value for index, value in clamp.items()}
+    dc_case(tmp_path, DC_PLATEAUS[::order], clamp=clamp)
+    assert figures("dc", tmp_path)["clamp_rest_na"] == pytest.approx(3000, rel=1e-4)
+
+
+def test_dc_clamp_current_sign(tmp_path):
+    # current drawn from VOUT reads positive; a source into VOUT reads negative
+    dc_case(tmp_path, DC_PLATEAUS, clamp={index: -1e-6 for index in range(len(DC_PLATEAUS))})
+    assert figures("dc", tmp_path)["clamp_rest_na"] == pytest.approx(-1000, rel=1e-4)
 
 
 def test_dc_reports_device_voltages(tmp_path):

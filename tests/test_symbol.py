@@ -92,7 +92,7 @@ def test_subckt_line_is_read():
 
 def test_missing_subckt_raises(tmp_path):
     deck = tmp_path / "other.spice"
-    deck.write_text(".subckt oveldo_core VIN DRAIN VOUT SENSE VREF SEL GND\n.ends\n")
+    deck.write_text(".subckt oveldo_core VIN DRAIN VOUT CLAMP SENSE VREF SEL GND\n.ends\n")
     with pytest.raises(SymbolError):
         subckt_pins(deck)
 

@@ -12,7 +12,7 @@ vprobe drain out 0
 rload out load 1
 vload load 0 1.2
 
-xdut vin vg gate drain drain out out slew_down slew_up boost_down ibleed adapt 0 pass_stage
+xdut vin vg gate drain drain out out slew_down slew_up boost_down boost_hold ibleed adapt 0 pass_stage
 
 * gate servo
 * An integrator sets the source behind the 100 kOhm gate resistor so that the

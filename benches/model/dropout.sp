@@ -15,7 +15,7 @@ vadapt adapt_level adapt dc 0
 vadapt_level adapt_level 0 dc {vin_low - 1}
 vgate gate 0 dc {gate_floor}
 iload out 0 dc 1m
-xpass vin vg gate out out out out slew_down slew_up boost_down ibleed adapt 0 pass_stage
+xpass vin vg gate out out out out slew_down slew_up boost_down boost_hold ibleed adapt 0 pass_stage
 
 .control
 set num_threads=1

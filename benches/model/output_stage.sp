@@ -41,7 +41,7 @@ cgate gate gate_ac 1
 vgate gate_ac 0 dc 0 ac 0
 vgate_pin gate gate_pin dc 0
 
-xpass vin vg_pin gate_pin drain miller bleed slew slew_down slew_up boost_down ibleed adapt 0 pass_stage
+xpass vin vg_pin gate_pin drain miller bleed slew slew_down slew_up boost_down boost_hold ibleed adapt 0 pass_stage
 .nodeset v(gate) = {vin_level - 1.4}
 
 .control

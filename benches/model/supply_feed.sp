@@ -22,7 +22,7 @@ bservo servo 0 v = max(0, min(v(vin), {vin_level - 1.4} + 1e8 * i(vout)))
 lgate servo gate 1e12
 cgate gate 0 1
 
-xpass vin vg gate out out out out slew_down slew_up boost_down ibleed adapt 0 pass_stage
+xpass vin vg gate out out out out slew_down slew_up boost_down boost_hold ibleed adapt 0 pass_stage
 .nodeset v(gate) = {vin_level - 1.4}
 
 .control
