@@ -1,4 +1,4 @@
-* oveldo startup: input ramps from zero, a held input and an output short
+* oveldo startup: input ramps from zero, a held input and output shorts
 .csparam sel_value = {sel}
 .param vin_low_range = {vdd}
 .csparam vin_corner = {sel > 0.5 ? vin_1v8 : vin_low_range}
@@ -25,7 +25,7 @@ sshort vout 0 short_control 0 output_short
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout)
+save v(vout) i(vsupply)
 let nominal = 1.2 + 0.6*sel_value
 let resistive = nominal/1e-3
 set nominal_text = "$&nominal"
@@ -33,6 +33,8 @@ set resistive_text = "$&resistive"
 echo -n "" > startup.manifest
 
 * 10 us ramps to 3.3 V, 5.0 V and the corner's input, bleed alone and 1 mA
+* Each runs from all nodes at zero and again from the operating point at no input, where
+* the bench reference has already charged the amplifier's reference filter.
 set ramp_list = ( 3.3 5.0 )
 if (abs(vin_corner - 3.3) > 1e-3) & (abs(vin_corner - 5.0) > 1e-3)
   set ramp_list = ( 3.3 5.0 $&vin_corner )
@@ -44,9 +46,26 @@ foreach vin_value $ramp_list
     reset
     tran 20n 150u uic
     wrdata startup_{$vin_value}_{$load_value}.txt v(vout)
-    echo "file=startup_{$vin_value}_{$load_value}.txt nominal=$nominal_text kind=ramp tau=15e-6 t0=0 t_short=0 stop=150e-6" >> startup.manifest
+    echo "file=startup_{$vin_value}_{$load_value}.txt nominal=$nominal_text kind=ramp reference=empty tau=15e-6 t0=0 t_short=0 stop=150e-6" >> startup.manifest
+    reset
+    tran 20n 150u
+    wrdata startup_{$vin_value}_{$load_value}_present.txt v(vout)
+    echo "file=startup_{$vin_value}_{$load_value}_present.txt nominal=$nominal_text kind=ramp reference=present tau=15e-6 t0=0 t_short=0 stop=150e-6" >> startup.manifest
   end
 end
+
+* 100 us ramp to 3.3 V, bleed alone, printed from both starting states
+alterparam vin_level = 3.3
+alterparam rload = 1e12
+alterparam ramp = 100u
+reset
+tran 20n 250u uic
+wrdata startup_slow.txt v(vout)
+echo "file=startup_slow.txt nominal=$nominal_text kind=slow_ramp reference=empty tau=15e-6 t0=0 stop=250e-6" >> startup.manifest
+reset
+tran 20n 250u
+wrdata startup_slow_present.txt v(vout)
+echo "file=startup_slow_present.txt nominal=$nominal_text kind=slow_ramp reference=present tau=15e-6 t0=0 stop=250e-6" >> startup.manifest
 
 * input held at 3.3 V from the zero state
 alterparam vin_level = 3.3
@@ -66,5 +85,17 @@ reset
 tran 20n 220u uic
 wrdata startup_short.txt v(vout)
 echo "file=startup_short.txt nominal=$nominal_text kind=short tau=15e-6 t0=0 t_short=70e-6 stop=220e-6" >> startup.manifest
+
+* 100 us output short at 5.0 V, released in 10 ns at 180 us, bleed alone and 1 mA
+alterparam vin_level = 5.0
+alterparam short_start = 80u
+alterparam short_end = 180u
+foreach load_value 1e12 $resistive_text
+  alterparam rload = $load_value
+  reset
+  tran 20n 280u uic
+  wrdata startup_release_{$load_value}.txt v(vout) i(vsupply)
+  echo "file=startup_release_{$load_value}.txt nominal=$nominal_text kind=short_release tau=15e-6 t0=0 t_short=80e-6 t_release=180e-6 stop=280e-6" >> startup.manifest
+end
 .endc
 .end

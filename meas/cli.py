@@ -13,6 +13,7 @@ BENCHES = {
     "loop": frequency.loop,
     "inner_loops": frequency.inner_loops,
     "boost_loop": frequency.boost_loop,
+    "clamp_loop": frequency.clamp_loop,
     "psrr": frequency.psrr,
     "load_step": transient.load_step,
     "startup": transient.startup,

@@ -178,7 +178,7 @@ def distance_margin(frequency, gain):
     return min(found) if found else (None, None)
 
 
-def inner_loops(manifest, report, loops=INNER_LOOPS):
+def inner_loops(manifest, report, loops=INNER_LOOPS, state_problem=None):
     margins_by_loop = {name: [] for name in loops}
     peaks_by_loop = {name: [] for name in loops}
     for line in manifest.lines:
@@ -190,8 +190,8 @@ def inner_loops(manifest, report, loops=INNER_LOOPS):
         if peak < SMALLEST_LOOP_GAIN:
             raise MeasError(f"{line.where()}: {name} loop gain peaks at {peak:.3g}, the break carries no loop")
 
-        label = f"{name} loop {line.label('vin', 'load', 'cl')}"
-        problem = operating_point_problem(line)
+        label = f"{name} loop {line.label('vin', 'load', 'cl', 'boost')}"
+        problem = operating_point_problem(line) or (state_problem(line) if state_problem else None)
         if problem:
             margins_by_loop[name].append(FAILED_PHASE_MARGIN)
             peaks_by_loop[name].append(FAILED_PEAK_DB)
@@ -230,6 +230,22 @@ def inner_loops(manifest, report, loops=INNER_LOOPS):
 def boost_loop(manifest, report):
     """The gate drive's loop with the pull-down boost conveying, read as inner_loops reads its loops."""
     inner_loops(manifest, report, loops=("boost",))
+
+
+# A clamp that carries less than this at its operating point is not conveying, and its loop says nothing.
+LEAST_CLAMP_CURRENT = 5e-6
+
+
+def clamp_not_conveying(line):
+    current = line.value("clamp_op")
+    if current < LEAST_CLAMP_CURRENT:
+        return f"clamp_op {current:.4g} A is under {LEAST_CLAMP_CURRENT:g} A, the clamp is not conveying"
+    return None
+
+
+def clamp_loop(manifest, report):
+    """The release clamp's loop with the clamp forced into conveying, read as inner_loops reads its loops."""
+    inner_loops(manifest, report, loops=("clamp",), state_problem=clamp_not_conveying)
 
 
 # Supply rejection

@@ -3,7 +3,7 @@ import math
 
 import numpy as np
 
-from .records import Level, MeasError, check_outlasts, extreme, settle_time, window, within
+from .records import Level, MeasError, check_outlasts, extreme, mean, settle_time, window, within
 from .report import worst_signed
 
 MICRO = 1e-6
@@ -380,18 +380,56 @@ def load_step(manifest, report):
 
 # Start-up
 
+# the input current during a short is averaged from this long after the short's start to 1 us before
+# its release
+SHORT_SETTLE = 10 * MICRO
+
+
+def short_release_figures(line, trace, nominal, notes):
+    """Highest output after an output short's release, and the mean input current during the short."""
+    start, release = line.value("t_short"), line.value("t_release")
+    if not start + SHORT_SETTLE < release:
+        raise MeasError(f"{line.where()}: expected t_short + {SHORT_SETTLE / MICRO:g} us < t_release")
+    before = trace.level(line.value("t0"), "t0", start - HOLD, start, "vout before t_short")
+    final = trace.level(release, "t_release", trace.end - FINAL_HOLD, trace.end, "vout in the last 5 us")
+    supply = trace.record.column("i(vsupply)")
+    # ngspice counts the current that a source delivers as negative.
+    current = -mean(trace.record, supply, start + SHORT_SETTLE, release - MICRO, "the short") * 1000
+    if trouble(notes, alive(before, nominal), alive(final, nominal)):
+        return FAILED_HIGH, current
+    return trace.highest(release, trace.end, "t_release..end") / nominal * 100, current
+
+
 def startup(manifest, report):
-    kinds = {"ramp": [], "held": [], "short": []}
+    kinds = {"ramp": [], "held": [], "short": [], "slow_ramp": [], "short_release": []}
     peaks = []
+    slow_peaks = []
+    release_peaks = []
+    short_currents = []
     for line in manifest.lines:
         kind = line.choice("kind", tuple(kinds))
         nominal = line.value("nominal")
         trace = Trace(line, "v(vout)")
+        notes = []
+        if kind == "short_release":
+            peak, current = short_release_figures(line, trace, nominal, notes)
+            kinds[kind].append(peak)
+            release_peaks.append(peak)
+            short_currents.append(current)
+            values = [f"peak after release {peak:.4g} % of nominal", f"input during the short {current:.4g} mA"]
+            report.info(summary(line, ["kind", "file"], values, notes))
+            continue
+
         event_name = "t_short" if kind == "short" else "t0"
         event = line.value(event_name)
-        notes = []
         final = trace.level(event, event_name, trace.end - FINAL_HOLD, trace.end, "vout in the last 5 us")
         dead = trouble(notes, alive(final, nominal))
+        if kind == "slow_ramp":
+            peak = FAILED_HIGH if dead else float(trace.values.max()) / nominal * 100
+            kinds[kind].append(peak)
+            slow_peaks.append(peak)
+            report.info(summary(line, ["kind", "reference", "file"], [f"peak {peak:.4g} % of nominal"], notes))
+            continue
         settling = FAILED_SETTLING_US if dead else trace.settle(event, trace.end, final, 0.01, FINAL_HOLD, notes)
         kinds[kind].append(settling)
         values = [f"settling {settling:.4g} us"]
@@ -399,15 +437,20 @@ def startup(manifest, report):
             peak = FAILED_HIGH if dead else float(trace.values.max()) / nominal * 100
             peaks.append(peak)
             values.append(f"peak {peak:.4g} % of nominal")
-        report.info(summary(line, ["kind", "file"], values, notes))
+        report.info(summary(line, ["kind", "reference", "file"], values, notes))
 
-    for kind, figure in (("ramp", "settling_us"), ("held", "held_settling_us"), ("short", "short_recovery_us")):
+    figures = (("ramp", "settling_us"), ("held", "held_settling_us"), ("short", "short_recovery_us"),
+               ("slow_ramp", "slow_ramp_peak_pct"), ("short_release", "short_release_peak_pct"))
+    for kind, figure in figures:
         if not kinds[kind]:
             raise MeasError(f"startup manifest: no line with kind={kind} for {figure}")
     report.figure("settling_us", max(kinds["ramp"]))
     report.figure("peak_pct", max(peaks))
     report.figure("held_settling_us", max(kinds["held"]))
     report.figure("short_recovery_us", max(kinds["short"]))
+    report.figure("slow_ramp_peak_pct", max(slow_peaks))
+    report.figure("short_release_peak_pct", max(release_peaks))
+    report.figure("short_input_ma", max(short_currents))
 
 
 # Supply current

@@ -9,7 +9,8 @@ from test_meas_records import fails, figures, run_meas, write_manifest, write_re
 LOOPS = ("miller", "adaptive", "drive")
 
 
-def inner_case(directory, gains_by_loop, frequency, vout_op=1.2, ref_op=0.6, reverse=0.2, bench="inner_loops"):
+def inner_case(directory, gains_by_loop, frequency, vout_op=1.2, ref_op=0.6, reverse=0.2, bench="inner_loops",
+               extra=None):
     loops = LOOPS if bench == "inner_loops" else tuple(gains_by_loop)
     lines = []
     for index, gains in enumerate(zip(*(gains_by_loop[name] for name in loops))):
@@ -21,9 +22,12 @@ def inner_case(directory, gains_by_loop, frequency, vout_op=1.2, ref_op=0.6, rev
         write_record(directory / f"v{index}.txt", "frequency", frequency, voltage_columns)
         write_record(directory / f"i{index}.txt", "frequency", frequency, current_columns)
         for name in loops:
-            lines.append({"loop": name, "file_v": f"v{index}.txt", "file_i": f"i{index}.txt", "nominal": 1.2,
-                          "vin": 2.5 + index, "load": 1e-3, "cl": 1e-10, "vout_op": vout_op, "ref_op": ref_op,
-                          "stop": frequency[-1]})
+            line = {"loop": name, "file_v": f"v{index}.txt", "file_i": f"i{index}.txt", "nominal": 1.2,
+                    "vin": 2.5 + index, "load": 1e-3, "cl": 1e-10, "vout_op": vout_op, "ref_op": ref_op,
+                    "stop": frequency[-1]}
+            for key, values in (extra or {}).items():
+                line[key] = values[index]
+            lines.append(line)
     write_manifest(directory, bench, lines)
 
 
@@ -234,3 +238,57 @@ def test_boost_loop_other_loop_line_fails(tmp_path):
 
 def test_boost_loop_missing_manifest_fails(tmp_path):
     assert "missing" in fails("boost_loop", tmp_path)
+
+
+# The clamp loop: the release clamp forced into conveying, a bench of its own
+
+
+def test_clamp_loop_known_margin(tmp_path):
+    frequency = sweep(1e-3, 1e10, 40)
+    clamp = poles(frequency, 10, 1e5, 3e6)
+    inner_case(tmp_path, {"clamp": [clamp]}, frequency, bench="clamp_loop", extra={"clamp_op": [50e-6]})
+    found = figures("clamp_loop", tmp_path)
+    crossover = math.sqrt(((-(1e5**2 + 3e6**2)) + math.sqrt((1e5**2 + 3e6**2) ** 2 + 4 * 1e5**2 * 3e6**2 * 99)) / 2)
+    expected = 180 - math.degrees(math.atan(crossover / 1e5) + math.atan(crossover / 3e6))
+    assert found["clamp_margin_deg"] == pytest.approx(expected, abs=0.1)
+    assert found["clamp_peak_db"] == pytest.approx(20, abs=0.1)
+    assert set(found) == {"clamp_margin_deg", "clamp_peak_db"}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_clamp_loop_takes_worst_line(tmp_path, order):
+    frequency = sweep(1e-3, 1e10, 40)
+    pair = [poles(frequency, 10, 1e5, 1e8), poles(frequency, 10, 1e5, 1e6)]
+    inner_case(tmp_path, {"clamp": [pair[i] for i in order]}, frequency, bench="clamp_loop",
+               extra={"clamp_op": [50e-6, 60e-6]})
+    narrow = math.sqrt(((-(1e5**2 + 1e6**2)) + math.sqrt((1e5**2 + 1e6**2) ** 2 + 4 * 1e5**2 * 1e6**2 * 99)) / 2)
+    expected = 180 - math.degrees(math.atan(narrow / 1e5) + math.atan(narrow / 1e6))
+    assert figures("clamp_loop", tmp_path)["clamp_margin_deg"] == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_clamp_loop_idle_clamp_fails(tmp_path, order):
+    # a clamp that carries 1 uA at its operating point is not conveying, however good its loop reads
+    frequency = sweep(1e-3, 1e10, 40)
+    good = poles(frequency, 10, 1e5, 1e8)
+    currents = [50e-6, 1e-6]
+    inner_case(tmp_path, {"clamp": [good, good]}, frequency, bench="clamp_loop",
+               extra={"clamp_op": [currents[i] for i in order]})
+    _, output, _ = run_meas("clamp_loop", tmp_path)
+    assert figures("clamp_loop", tmp_path)["clamp_margin_deg"] == -180
+    assert "the clamp is not conveying" in output
+
+
+def test_clamp_loop_regenerative_at_dc_fails(tmp_path):
+    frequency = sweep(1e-3, 1e10, 40)
+    inner_case(tmp_path, {"clamp": [REGENERATIVE["two_poles"][0](frequency)]}, frequency, bench="clamp_loop",
+               extra={"clamp_op": [50e-6]})
+    assert figures("clamp_loop", tmp_path)["clamp_margin_deg"] == -180
+
+
+@pytest.mark.parametrize("value", [None, "50u", "nan"])
+def test_clamp_loop_missing_or_garbled_current_fails(tmp_path, value):
+    frequency = sweep(1e-3, 1e10, 40)
+    extra = {} if value is None else {"clamp_op": [value]}
+    inner_case(tmp_path, {"clamp": [poles(frequency, 10, 1e5, 1e8)]}, frequency, bench="clamp_loop", extra=extra)
+    assert "clamp_op" in fails("clamp_loop", tmp_path)

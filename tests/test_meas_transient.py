@@ -594,13 +594,45 @@ def rise_wave(time, start, tau, final=1.2, before=0.0):
     return np.where(time < start, before, final * (1 - np.exp(-(time - start) / tau)))
 
 
+# short-release records run longer, so that their windows outlast tau as far as the others do
+SHORT_START = 110e-6
+SHORT_RELEASE = 130e-6
+RELEASE_END = 230e-6
+RELEASE_TIME = time_axis(RELEASE_END, step=100e-9)
+
+
 def startup_case(directory, waves, nominal=1.2, tau=TAU):
     lines = []
-    for index, (kind, vout) in enumerate(waves):
-        write_record(directory / f"start{index}.txt", "time", time_axis(STARTUP_END, step=100e-9), {"v(vout)": vout})
-        lines.append({"file": f"start{index}.txt", "nominal": nominal, "kind": kind, "tau": tau,
-                      "t0": 10e-6, "t_short": 100e-6, "stop": STARTUP_END})
+    for index, wave in enumerate(waves):
+        kind, vout = wave[:2]
+        line = {"file": f"start{index}.txt", "nominal": nominal, "kind": kind, "tau": tau, "t0": 10e-6}
+        if kind == "short_release":
+            time = RELEASE_TIME
+            line.update(t_short=SHORT_START, t_release=SHORT_RELEASE, stop=RELEASE_END)
+        else:
+            time = time_axis(STARTUP_END, step=100e-9)
+            line.update(t_short=100e-6, stop=STARTUP_END)
+        supply = wave[2] if len(wave) > 2 else np.full_like(time, -60e-6)
+        write_record(directory / f"start{index}.txt", "time", time, {"v(vout)": vout, "i(vsupply)": supply})
+        lines.append(line)
     write_manifest(directory, "startup", lines)
+
+
+def release_wave(peak, final=1.2, decay=2 * US, time=RELEASE_TIME):
+    # regulating, shorted from SHORT_START to SHORT_RELEASE, then a jump to the peak that decays away
+    vout = np.where(time <= SHORT_START, final, 0.0)
+    after = time >= SHORT_RELEASE
+    vout[after] = final + (peak - final) * np.exp(-(time[after] - SHORT_RELEASE) / decay)
+    return vout
+
+
+def short_supply(current, time=RELEASE_TIME):
+    # the input delivers 60 uA in regulation and current during the short, after a 2 us spike
+    supply = np.full_like(time, -60e-6)
+    shorted = (time >= SHORT_START) & (time < SHORT_RELEASE)
+    supply[shorted] = -current
+    supply[shorted & (time < SHORT_START + 2 * US)] = -5 * current
+    return supply
 
 
 def startup_waves(time, nominal=1.2):
@@ -608,6 +640,8 @@ def startup_waves(time, nominal=1.2):
         ("ramp", ramp_wave(time, peak=1.05 * nominal, final=nominal)),
         ("held", rise_wave(time, 10e-6, 3 * US, final=nominal)),
         ("short", rise_wave(time, 100e-6, 2 * US, final=nominal, before=nominal)),
+        ("slow_ramp", ramp_wave(time, peak=1.08 * nominal, final=nominal)),
+        ("short_release", release_wave(1.07 * nominal, final=nominal), short_supply(9e-3)),
     ]
 
 
@@ -619,6 +653,46 @@ def test_startup_figures(tmp_path, nominal):
     assert found["peak_pct"] == pytest.approx(105, rel=1e-4)
     assert found["held_settling_us"] == pytest.approx(3 * math.log(100), rel=1e-2)
     assert found["short_recovery_us"] == pytest.approx(2 * math.log(100), rel=1e-2)
+    assert found["slow_ramp_peak_pct"] == pytest.approx(108, rel=1e-4)
+    assert found["short_release_peak_pct"] == pytest.approx(107, rel=1e-4)
+    # the spike at the short's start is left out of the mean
+    assert found["short_input_ma"] == pytest.approx(9.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_takes_worst_short_release(tmp_path, order):
+    time = time_axis(STARTUP_END, step=100e-9)
+    base = startup_waves(time)[:4]
+    releases = [
+        ("short_release", release_wave(1.32), short_supply(4e-3)),
+        ("short_release", release_wave(1.26), short_supply(14e-3)),
+    ]
+    startup_case(tmp_path, base + releases[::order])
+    found = figures("startup", tmp_path)
+    assert found["short_release_peak_pct"] == pytest.approx(110, rel=1e-4)
+    assert found["short_input_ma"] == pytest.approx(14.0, rel=1e-4)
+
+
+def test_startup_short_release_that_never_comes_back(tmp_path):
+    # an output that stays at zero after the release has no peak, and must not pass as one under 110 %
+    time = time_axis(STARTUP_END, step=100e-9)
+    dead = np.where(RELEASE_TIME <= SHORT_START, 1.2, 0.0)
+    startup_case(tmp_path, startup_waves(time)[:4] + [("short_release", dead, short_supply(9e-3))])
+    assert figures("startup", tmp_path)["short_release_peak_pct"] == 1000
+
+
+def test_startup_short_release_without_supply_column_fails(tmp_path):
+    startup_case(tmp_path, startup_waves(time_axis(STARTUP_END, step=100e-9)))
+    record = tmp_path / "start4.txt"
+    record.write_text(record.read_text().replace("i(vsupply)", "i(vother)"))
+    assert "no column i(vsupply)" in fails("startup", tmp_path)
+
+
+@pytest.mark.parametrize("kind", ["slow_ramp", "short_release"])
+def test_startup_missing_new_kind_fails(tmp_path, kind):
+    waves = [wave for wave in startup_waves(time_axis(STARTUP_END, step=100e-9)) if wave[0] != kind]
+    startup_case(tmp_path, waves)
+    assert f"no line with kind={kind}" in fails("startup", tmp_path)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -631,9 +705,12 @@ def test_startup_takes_worst_line_of_each_kind(tmp_path, order):
         ("held", rise_wave(time, 10e-6, 5 * US)),
         ("short", rise_wave(time, 100e-6, 4 * US, before=1.2)),
         ("short", rise_wave(time, 100e-6, 2 * US, before=1.2)),
-    ]
+        ("slow_ramp", ramp_wave(time, peak=1.25, decay=2 * US)),
+        ("slow_ramp", ramp_wave(time, peak=1.29, decay=2 * US)),
+    ] + startup_waves(time)[4:]
     startup_case(tmp_path, waves[::order])
     found = figures("startup", tmp_path)
+    assert found["slow_ramp_peak_pct"] == pytest.approx(129 / 1.2, rel=1e-4)
     assert found["settling_us"] == pytest.approx(10 + 8 * math.log(2.5), rel=1e-2)
     assert found["peak_pct"] == pytest.approx(110, rel=1e-4)
     assert found["held_settling_us"] == pytest.approx(5 * math.log(100), rel=1e-2)
@@ -642,7 +719,8 @@ def test_startup_takes_worst_line_of_each_kind(tmp_path, order):
 
 def test_startup_flat_zero(tmp_path):
     time = time_axis(STARTUP_END, step=100e-9)
-    startup_case(tmp_path, [(kind, np.zeros_like(time)) for kind in ("ramp", "held", "short")])
+    zero = [(kind, np.zeros_like(time)) for kind in ("ramp", "held", "short", "slow_ramp")]
+    startup_case(tmp_path, zero + [("short_release", np.zeros_like(RELEASE_TIME))])
     found = figures("startup", tmp_path)
     assert found["settling_us"] == 1000
     assert found["peak_pct"] == 1000
@@ -666,12 +744,12 @@ def test_startup_oscillation_inside_the_band(tmp_path, kind, amplitude, check):
     # a sine of 0.8% and one of 0.8% peak to peak ride on the final value inside the 1% band
     time = time_axis(STARTUP_END, step=100e-9)
     waves = startup_waves(time)
-    for index, (name, vout) in enumerate(waves):
+    for index, (name, vout, *rest) in enumerate(waves):
         if name == kind:
             moving = time > 120 * US
             vout = vout.copy()
             vout[moving] += amplitude * 1.2 * np.sin(2 * np.pi * time[moving] / (3 * US))
-            waves[index] = (name, vout)
+            waves[index] = (name, vout, *rest)
     startup_case(tmp_path, waves)
     _, output, _ = run_meas("startup", tmp_path)
     figure = {"ramp": "settling_us", "held": "held_settling_us", "short": "short_recovery_us"}[kind]
@@ -716,7 +794,7 @@ def test_startup_slow_tail(tmp_path, kind):
     waves = startup_waves(time)
     start = {"held": 10e-6, "short": 100e-6}[kind]
     amplitude = 0.005 * math.exp((STARTUP_END - start) / (40 * US))
-    index = [name for name, _ in waves].index(kind)
+    index = [wave[0] for wave in waves].index(kind)
     waves[index] = (kind, waves[index][1] - slow_tail(time, start, amplitude, 40 * US))
     startup_case(tmp_path, waves)
     _, output, _ = run_meas("startup", tmp_path)
