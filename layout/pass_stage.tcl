@@ -32,7 +32,7 @@ box 0 0 0 0
 # m2; capacitor plates drop to theirs on m4 and resistor heads on m2.
 set nets {GND VIN VS GATE sense_drain ADAPT lift IBLEED VOUT drive_mirror bias_down
           replica_down SLEW_DOWN bias_up replica_up SLEW_UP VG SLEW MILLER miller_mid
-          BOOST_DOWN boost_drain boost_mid}
+          BOOST_DOWN boost_drain BOOST_HOLD}
 set track_base 15.0
 set index 0
 foreach net $nets {
@@ -230,8 +230,7 @@ lassign [mim cboost_down [expr {$x + 4.0}] 2 3 28.86 28.86 SLEW BOOST_DOWN] righ
 
 # Follower and pass device
 # The follower's sources and the pass sources share one m2 band across both
-# arrays, so the load current never enters the channel. The last finger of the
-# pass array is the sense device, with its own drain.
+# arrays, so the load current never enters the channel.
 set band_low {1.3 5.5}
 set band_high {6.3 10.6}
 
@@ -256,11 +255,10 @@ ring_pin GND 0 [field follower height]
 pin VIN [stripe follower 1] [lindex $band_high 1]
 
 set pass_x [expr {$follower_end + 4.0}]
-set pass_end [mos pass p $pass_x 10 0.5 51]
+set pass_end [mos pass p $pass_x 10 0.5 50]
 band pass 0 0 50 $band_low
 band pass 1 1 49 $band_high
 pin GATE {*}[gate_bar pass -1]
-pin sense_drain [stripe pass 51] [expr {[field pass top] - 0.3}]
 set vs_riser [expr {$pass_end + 1.4}]
 rect metal2 [stripe follower 0] [lindex $band_low 0] [expr {$vs_riser + 0.2}] [lindex $band_low 1]
 foreach x [list $pass_x $pass_end] {
@@ -269,8 +267,30 @@ foreach x [list $pass_x $pass_end] {
 }
 rise VS $vs_riser [lindex $band_low 1]
 
+# Sense finger and its degeneration
+# The sense finger stands apart from the pass array, whose end stripes are VS.
+# Its 15 um resistor is two 7.5 um strips joined at the top heads, so that it fits
+# under the channel, with VS on the left head and the sense source on the right.
+set degeneration_x [expr {$pass_end + 4.0}]
+place res_high_po_0p69 sense_degeneration $degeneration_x 0 w 1 wmin 1 wmax 1 l 7.5 nx 2
+rect metal1 [expr {$degeneration_x + 0.615}] 10.09 [expr {$degeneration_x + 2.995}] 12.195
+ring_pin GND $degeneration_x 12.79
+via1 [expr {$degeneration_x + 1.065}] 1.3
+rect metal2 $vs_riser 1.1 [expr {$degeneration_x + 1.195}] 1.5
+via1 [expr {$degeneration_x + 2.545}] 1.3
+
+set sense_x [expr {$degeneration_x + 3.61 + 4.0}]
+set sense_end [mos sense p $sense_x 10 0.5 1]
+set source [stripe sense 0]
+via1 $source 6.0
+rect metal2 [expr {$degeneration_x + 2.415}] 1.17 [expr {$source + 0.13}] 1.43
+rect metal2 [expr {$source - 0.13}] 1.17 [expr {$source + 0.13}] 6.0
+pin sense_drain [stripe sense 1] [expr {[field sense top] - 0.3}]
+pin GATE {*}[gate_bar sense 1]
+ring_pin VS $sense_x [field sense height]
+
 # Mirrors, gate lift and gate drive
-set x [expr {$pass_end + 4.0}]
+set x [expr {$sense_end + 4.0}]
 set x [small senseref n $x 2 2 2 {GND sense_drain} sense_drain GND]
 set x [small senseout n [expr {$x + 3.0}] 1.5 2 2 {GND ADAPT} sense_drain GND]
 set x [small liftsink n [expr {$x + 3.0}] 0.42 8 1 {GND lift} sense_drain GND]
@@ -290,10 +310,10 @@ set x [small up p [expr {$x + 4.0}] 8 0.5 1 {SLEW_UP GATE} bias_up SLEW_UP]
 # Pull-down boost
 set x [small boost_down n [expr {$x + 4.0}] 2 0.5 1 {BOOST_DOWN boost_drain} bias_down GND]
 set x [small boost_pdiode p [expr {$x + 4.0}] 2 1 1 {VIN boost_drain} boost_drain VIN]
-set x [small boost_pmirror p [expr {$x + 4.0}] 2 1 1 {VIN boost_mid} boost_drain VIN]
-set x [small boost_threshold n [expr {$x + 4.0}] 3 4 1 {GND boost_mid} IBLEED GND]
-set x [small boost_ndiode n [expr {$x + 3.0}] 1 0.5 1 {GND boost_mid} boost_mid GND]
-set x [small boost_nmirror n [expr {$x + 3.0}] 4 0.5 1 {GND GATE} boost_mid GND]
+set x [small boost_pmirror p [expr {$x + 4.0}] 2 1 1 {VIN BOOST_HOLD} boost_drain VIN]
+set x [small boost_threshold n [expr {$x + 4.0}] 3 4 1 {GND BOOST_HOLD} IBLEED GND]
+set x [small boost_ndiode n [expr {$x + 3.0}] 1 0.5 1 {GND BOOST_HOLD} BOOST_HOLD GND]
+set x [small boost_nmirror n [expr {$x + 3.0}] 4 0.5 1 {GND GATE} BOOST_HOLD GND]
 
 # Block guard ring
 # A p-tap ring on GND; each device keeps the generator's own ring as well.
@@ -321,7 +341,7 @@ foreach net $nets {
 
 # Ports, in the schematic's order
 set ports {}
-foreach net {VIN VG GATE DRAIN MILLER VOUT SLEW SLEW_DOWN SLEW_UP BOOST_DOWN IBLEED ADAPT GND} {
+foreach net {VIN VG GATE DRAIN MILLER VOUT SLEW SLEW_DOWN SLEW_UP BOOST_DOWN BOOST_HOLD IBLEED ADAPT GND} {
     if {$net eq "VIN"} {
         set x [stripe follower 3]
         lappend ports $net metal2 $x [expr {[lindex $band_high 0] + 1.0}]
