@@ -3,7 +3,7 @@
 .param vin_low_range = {vdd}
 .csparam vin_corner = {sel > 0.5 ? vin_1v8 : vin_low_range}
 .param vin_level = 3.3 load = 0 cload_side = 223.6 tv = 1 ti = 0
-.param offset = 30m force = 0 boost_force = 0 servo_on = 1 return_current = 0
+.param offset = 20m force = 0 boost_force = 0 servo_on = 1 return_current = 0
 
 vsupply supply 0 {vin_level}
 vreference reference 0 0.6
@@ -13,7 +13,7 @@ rstrap_high vdd sel {sel > 0.5 ? 1 : 1e12}
 rstrap_low sel 0 {sel > 0.5 ? 1e12 : 1}
 
 * One regulator built from the blocks as oveldo_core builds it. The clamp reads its own
-* reference, {offset} under 0.6 V, so it conveys about 50 uA with the output in
+* reference, {offset} under 0.6 V, so it conveys some tens of uA with the output in
 * regulation, and its sink is apart from VOUT for the probe.
 vclamp_reference clamp_reference_source 0 {0.6 - offset}
 rclamp_reference clamp_reference_source clamp_reference 10k

@@ -2,7 +2,7 @@
 .csparam sel_value = {sel}
 .param vin_low_range = {vdd}
 .csparam vin_corner = {sel > 0.5 ? vin_1v8 : vin_low_range}
-.param vin_level = 3.3 ramp = 10u rload = 1e12 short_start = 1 short_end = 1
+.param vin_level = 3.3 ramp = 10u rload = 1e12 short_start = 1 short_end = 2
 
 vsupply supply 0 pwl(0 0 {ramp} {vin_level})
 rsupply supply vdd 1

@@ -24,14 +24,14 @@ xnulling GATE miller_mid GND sky130_fd_pr__res_high_po w=1 l=6
 * adaptive bias: one pass finger carries 1/50 of the pass current and three quarters of it is
 * drawn from the amplifier's bias input, so the amplifier's currents and bandwidth rise with
 * the load; the full copy left a 30 MHz peak at ss, 5 V, 1 mA
-xsense sense_drain GATE sense_source VS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* about 5 kOhm of degeneration caps the copy near 40 uA
-* With an output short the copy otherwise rose to about 250 uA, the amplifier wound the
-* gate onto ground with ten times its normal current, and the output overshot to 120 %
-* on release.
-xsense_degeneration VS sense_source GND sky130_fd_pr__res_high_po w=1 l=15
+xsense sense_drain GATE VS VS sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xsenseref sense_drain sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xsenseout ADAPT sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xsenseout adapt_gated sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* native cascode with its gate on VOUT: the copy reaches the amplifier only while the
+* output is up. With an output short the copy rose to about 250 uA, the amplifier held
+* the gate on ground with ten times its normal current, and the output overshot to 120 %
+* on release.
+xadapt_gate ADAPT VOUT adapt_gated GND sky130_fd_pr__nfet_05v0_nvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * about 3% of the copy lifts the gate against the regenerative part of the loop through the
 * bias input, which grows with the copy's share
