@@ -5,7 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER_HEADERS := build/corners/tt.spice build/corners/ss.spice build/corners/ff.spice
 PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUTS := build/layout/error_amp.gds build/layout/feedback_divider.gds build/layout/pass_stage.gds
+LAYOUTS := build/layout/error_amp.gds build/layout/feedback_divider.gds build/layout/pass_stage.gds \
+           build/layout/release_clamp.gds
 
 .PHONY: sim test check signoff corners lock clean plots layout layout_plots model
 
@@ -51,7 +52,8 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log
 
 # layout picture for the datasheet; the PNG is committed with tools/layout_png.py
-layout_plots: doc/plots/error_amp_layout.png doc/plots/feedback_divider_layout.png doc/plots/pass_stage_layout.png
+layout_plots: doc/plots/error_amp_layout.png doc/plots/feedback_divider_layout.png doc/plots/pass_stage_layout.png \
+              doc/plots/release_clamp_layout.png
 
 doc/plots/%_layout.png: build/layout/%.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py $< $@
