@@ -43,6 +43,10 @@ foreach net $nets {
 set channel_top [expr {$track_base + $index - 1}]
 set upper [expr {$channel_top + 4.0}]
 
+# adapt_gated only joins two neighbours, on a short m3 track under the channel
+set track(adapt_gated) [expr {$track_base - 2.0}]
+set reach(adapt_gated) {}
+
 proc rise {net x y} {
     global track reach
     rect metal2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] $track($net)
@@ -267,24 +271,13 @@ foreach x [list $pass_x $pass_end] {
 }
 rise VS $vs_riser [lindex $band_low 1]
 
-# Sense finger and its degeneration
-# The sense finger stands apart from the pass array, whose end stripes are VS.
-# Its 15 um resistor is two 7.5 um strips joined at the top heads, so that it fits
-# under the channel, with VS on the left head and the sense source on the right.
-set degeneration_x [expr {$pass_end + 4.0}]
-place res_high_po_0p69 sense_degeneration $degeneration_x 0 w 1 wmin 1 wmax 1 l 7.5 nx 2
-rect metal1 [expr {$degeneration_x + 0.615}] 10.09 [expr {$degeneration_x + 2.995}] 12.195
-ring_pin GND $degeneration_x 12.79
-via1 [expr {$degeneration_x + 1.065}] 1.3
-rect metal2 $vs_riser 1.1 [expr {$degeneration_x + 1.195}] 1.5
-via1 [expr {$degeneration_x + 2.545}] 1.3
-
-set sense_x [expr {$degeneration_x + 3.61 + 4.0}]
+# Sense finger
+# The sense finger stands apart from the pass array, whose end stripes are VS, and
+# takes its source from the pass sources' m2 band.
+set sense_x [expr {$pass_end + 4.0}]
 set sense_end [mos sense p $sense_x 10 0.5 1]
-set source [stripe sense 0]
-via1 $source 6.0
-rect metal2 [expr {$degeneration_x + 2.415}] 1.17 [expr {$source + 0.13}] 1.43
-rect metal2 [expr {$source - 0.13}] 1.17 [expr {$source + 0.13}] 6.0
+band sense 0 0 0 $band_low
+rect metal2 $vs_riser [lindex $band_low 0] [stripe sense 0] [lindex $band_low 1]
 pin sense_drain [stripe sense 1] [expr {[field sense top] - 0.3}]
 pin GATE {*}[gate_bar sense 1]
 ring_pin VS $sense_x [field sense height]
@@ -292,7 +285,8 @@ ring_pin VS $sense_x [field sense height]
 # Mirrors, gate lift and gate drive
 set x [expr {$sense_end + 4.0}]
 set x [small senseref n $x 2 2 2 {GND sense_drain} sense_drain GND]
-set x [small senseout n [expr {$x + 3.0}] 1.5 2 2 {GND ADAPT} sense_drain GND]
+set x [small senseout n [expr {$x + 3.0}] 1.5 2 2 {GND adapt_gated} sense_drain GND]
+set x [small adapt_gate nvt [expr {$x + 3.0}] 4 1 1 {adapt_gated ADAPT} VOUT GND]
 set x [small liftsink n [expr {$x + 3.0}] 0.42 8 1 {GND lift} sense_drain GND]
 set x [small liftref p [expr {$x + 4.0}] 1 4 1 {VIN lift} lift VIN]
 set x [small lift p [expr {$x + 4.0}] 1 4 1 {VIN GATE} lift VIN]
@@ -333,7 +327,7 @@ square via2 [expr {$left + 0.8}] $track(GND) 0.2
 lappend reach(GND) [expr {$left + 0.8}]
 
 # Tracks
-foreach net $nets {
+foreach net [linsert $nets end adapt_gated] {
     set xs [lsort -real $reach($net)]
     set y $track($net)
     rect metal3 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.25}]
