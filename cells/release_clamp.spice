@@ -51,8 +51,10 @@ xdiode_sense sense_drain sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=
 xsubtract excess sense_drain GND GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as xdiode_sense
 xdiode_excess excess excess GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* sink, about 190 times the diode
-xsink SINK excess GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=3.77 pd=23.16 ps=30.16 ; strong inversion, small gate load
+* sink, about 95 times the diode
+* Twice as wide read 38 to 40 degrees in the clamp's loop at 100 pF (tt and ff_hot, 1.2 V
+* range), where its crossover met the main loop's.
+xsink SINK excess GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; strong inversion, small gate load
 * 50 fF from the sink's drain to its gate splits the excess node's pole from the
 * load's; without it the loop read 14 degrees at 10 pF.
 xmiller SINK excess sky130_fd_pr__cap_mim_m3_1 w=5 l=5
