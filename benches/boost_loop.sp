@@ -5,6 +5,7 @@
 .csparam vin_corner = {sel > 0.5 ? vin_1v8 : vin_low_range}
 .param vin_level = 3.3 load = 0 cload_side = 223.6 tv = 1 ti = 0 force = 10u
 .param boost_force = 2.5u servo_on = 1 return_current = 0
+.csparam boost_full = {boost_force}
 
 vsupply supply 0 {vin_level}
 vreference reference 0 0.6
@@ -38,7 +39,33 @@ iload vout 0 {load}
 bservo vdd gate i = {servo_on} * 60u * tanh((v(fb) - v(vref)) / 60u)
 ireturn vdd gate {return_current}
 
-.nodeset v(vout) = {sel > 0.5 ? 1.8 : 1.2} v(xamp.reference) = 0.6 v(xgatebias.sense) = {sel > 0.5 ? 1.8 : 1.2}
+* operating point seeds, written by the control section as in the loop bench
+.param seed_vout = 0 seed_vg = 0 seed_gate = 0 seed_fb = 0 seed_iamp = 0
++ seed_igate = 0 seed_ibleed = 0 seed_slew_down = 0 seed_slew_up = 0 seed_boost_down = 0
++ seed_reference = 0 seed_tail = 0 seed_fold = 0 seed_fold_left = 0 seed_mirror = 0
++ seed_cascode_n = 0 seed_cascode_p = 0 seed_diode_left = 0 seed_diode_right = 0 seed_source_left = 0
++ seed_source_right = 0 seed_vs = 0 seed_boost_drain = 0 seed_boost_mid = 0 seed_lift = 0
++ seed_sense_drain = 0 seed_sense = 0 seed_pgate = 0 seed_stack_top = 0 seed_start = 0
++ seed_cascode = 0 seed_pullup1 = 0 seed_pullup2 = 0 seed_pullup3 = 0 seed_pullup4 = 0
++ seed_pullup5 = 0 seed_pullup6 = 0 seed_pullup7 = 0 seed_pullup8 = 0 seed_pullup9 = 0
++ seed_sel_low = 0 seed_sel_high = 0
+.nodeset v(vout) = {seed_vout} v(vg) = {seed_vg} v(gate) = {seed_gate}
++ v(fb) = {seed_fb} v(iamp) = {seed_iamp} v(igate) = {seed_igate}
++ v(ibleed) = {seed_ibleed} v(slew_down) = {seed_slew_down} v(slew_up) = {seed_slew_up}
++ v(boost_down) = {seed_boost_down}
+.nodeset v(xamp.reference) = {seed_reference} v(xamp.tail) = {seed_tail} v(xamp.fold) = {seed_fold}
++ v(xamp.fold_left) = {seed_fold_left} v(xamp.mirror) = {seed_mirror} v(xamp.cascode_n) = {seed_cascode_n}
++ v(xamp.cascode_p) = {seed_cascode_p} v(xamp.diode_left) = {seed_diode_left} v(xamp.diode_right) = {seed_diode_right}
++ v(xamp.source_left) = {seed_source_left} v(xamp.source_right) = {seed_source_right}
+.nodeset v(xpass.vs) = {seed_vs} v(xpass.boost_drain) = {seed_boost_drain} v(xpass.boost_mid) = {seed_boost_mid}
++ v(xpass.lift) = {seed_lift} v(xpass.sense_drain) = {seed_sense_drain}
+.nodeset v(xgatebias.sense) = {seed_sense}
+.nodeset v(xbias.pgate) = {seed_pgate} v(xbias.stack_top) = {seed_stack_top} v(xbias.start) = {seed_start}
++ v(xbias.cascode) = {seed_cascode} v(xbias.pullup1) = {seed_pullup1} v(xbias.pullup2) = {seed_pullup2}
++ v(xbias.pullup3) = {seed_pullup3} v(xbias.pullup4) = {seed_pullup4} v(xbias.pullup5) = {seed_pullup5}
++ v(xbias.pullup6) = {seed_pullup6} v(xbias.pullup7) = {seed_pullup7} v(xbias.pullup8) = {seed_pullup8}
++ v(xbias.pullup9) = {seed_pullup9}
+.nodeset v(xdivider.sel_low) = {seed_sel_low} v(xdivider.sel_high) = {seed_sel_high}
 
 .control
 set num_threads=1
@@ -50,44 +77,112 @@ set nominal_text = "$&nominal"
 let vmin = 2.5 + 0.5*sel_value
 set vmin_text = "$&vmin"
 set corner_text = "$&vin_corner"
+set boost_text = "$&boost_full"
 set vin_list = ( $vmin_text 5.0 )
 if (vin_corner > vmin + 1e-3) & (vin_corner < 5.0 - 1e-3)
   set vin_list = ( $vmin_text $corner_text 5.0 )
 end
 echo -n "" > boost_loop.manifest
 
-* where Newton fails, the transient that finishes the operating point must outlast the
-* 9 us and 17 us filters inside the amplifier and the gate bias
+* where Newton fails all the same, the transient that finishes the operating point must outlast
+* the 9 us and 17 us filters inside the amplifier and the gate bias
 optran 1 1 1 100n 300u 0
-foreach side 70.7 223.6
-  foreach vin_value $vin_list
-    foreach load_value 0 1e-3
-      alterparam cload_side = $side
-      alterparam vin_level = $vin_value
-      alterparam load = $load_value
-      alterparam tv = 1
-      alterparam ti = 0
-      alterparam servo_on = 1
-      alterparam return_current = 0
-      reset
-      op
-      let servo_current = 60u * tanh((v(fb) - v(vref)) / 60u)
-      set servo_text = "$&servo_current"
+
+* seeded nodes
+set seed_params = ( seed_vout )
+set seed_nodes = ( vout )
+foreach name vg gate fb iamp igate ibleed slew_down slew_up boost_down
+  set seed_params = ( $seed_params seed_{$name} )
+  set seed_nodes = ( $seed_nodes {$name} )
+end
+foreach name reference tail fold fold_left mirror cascode_n cascode_p diode_left diode_right source_left source_right
+  set seed_params = ( $seed_params seed_{$name} )
+  set seed_nodes = ( $seed_nodes xamp.{$name} )
+end
+foreach name vs boost_drain boost_mid lift sense_drain
+  set seed_params = ( $seed_params seed_{$name} )
+  set seed_nodes = ( $seed_nodes xpass.{$name} )
+end
+foreach name pgate stack_top start cascode pullup1 pullup2 pullup3 pullup4 pullup5 pullup6 pullup7 pullup8 pullup9
+  set seed_params = ( $seed_params seed_{$name} )
+  set seed_nodes = ( $seed_nodes xbias.{$name} )
+end
+set seed_params = ( $seed_params seed_sense seed_sel_low seed_sel_high )
+set seed_nodes = ( $seed_nodes xgatebias.sense xdivider.sel_low xdivider.sel_high )
+
+foreach vin_value $vin_list
+  * from all nodes at zero with the input held and no load, the boost at rest and the servo off
+  * With the boost conveying, the servo turns the transient into a relaxation oscillation.
+  * 300 us outlasts the start-up and the 9 us and 17 us filters in the amplifier and the gate bias.
+  alterparam vin_level = $vin_value
+  alterparam load = 0
+  alterparam boost_force = 0
+  alterparam servo_on = 0
+  alterparam return_current = 0
+  let index = 1
+  while index <= $#seed_nodes
+    alterparam $seed_params[$&index] = 0
+    let index = index + 1
+  end
+  reset
+  tran 100n 300u uic
+  let index = 1
+  while index <= $#seed_nodes
+    let value = v($seed_nodes[$&index])
+    let value = value[length(value) - 1]
+    alterparam $seed_params[$&index] = $&value
+    let index = index + 1
+  end
+
+  * Only the bleed alone and 1 mA are measured. The loads between lead Newton there in steps.
+  * The servo's tanh is flat outside 60 uV of the reference, so its first op after the
+  * transient takes gmin stepping, and those after it start from the load before.
+  foreach load_value 0 30e-6 100e-6 300e-6 1e-3
+    alterparam load = $load_value
+    alterparam boost_force = $boost_text
+    alterparam servo_on = 1
+    alterparam return_current = 0
+    reset
+    op
+    let servo_current = 60u * tanh((v(fb) - v(vref)) / 60u)
+    set servo_text = "$&servo_current"
+    let index = 1
+    while index <= $#seed_nodes
+      let value = v($seed_nodes[$&index])
+      alterparam $seed_params[$&index] = $&value
+      let index = index + 1
+    end
+    let load_now = $load_value
+    if (load_now = 0) | (load_now = 1e-3)
       alterparam servo_on = 0
       alterparam return_current = $servo_text
       reset
       op
       set op_boost = "vout_op=$&v(vout) ref_op=$&v(xamp.reference) return_current=$servo_text"
-      ac dec 20 1e-3 1e9
-      set name = "boost_{$side}_{$vin_value}_{$load_value}"
-      wrdata {$name}_v.txt v(x_boost) i(vprobe_boost)
-      alterparam tv = 0
-      alterparam ti = 1
-      reset
-      ac dec 20 1e-3 1e9
-      wrdata {$name}_i.txt v(x_boost) i(vprobe_boost)
-      let cload = 2e-15*$side*$side
-      echo "loop=boost file_v={$name}_v.txt file_i={$name}_i.txt nominal=$nominal_text vin=$vin_value load=$load_value cl=$&cload $op_boost stop=1e9" >> boost_loop.manifest
+      let index = 1
+      while index <= $#seed_nodes
+        let value = v($seed_nodes[$&index])
+        alterparam $seed_params[$&index] = $&value
+        let index = index + 1
+      end
+
+      * one op serves both load capacitors
+      foreach side 70.7 223.6
+        alterparam cload_side = $side
+        alterparam tv = 1
+        alterparam ti = 0
+        reset
+        ac dec 20 1e-3 1e9
+        set name = "boost_{$side}_{$vin_value}_{$load_value}"
+        wrdata {$name}_v.txt v(x_boost) i(vprobe_boost)
+        alterparam tv = 0
+        alterparam ti = 1
+        reset
+        ac dec 20 1e-3 1e9
+        wrdata {$name}_i.txt v(x_boost) i(vprobe_boost)
+        let cload = 2e-15*$side*$side
+        echo "loop=boost file_v={$name}_v.txt file_i={$name}_i.txt nominal=$nominal_text vin=$vin_value load=$load_value cl=$&cload $op_boost stop=1e9" >> boost_loop.manifest
+      end
     end
   end
 end

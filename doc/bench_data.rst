@@ -85,6 +85,39 @@ stays under 1. Where an inner loop's gain at the lowest frequency is 1 or
 more, it must be positive and real in the same sense as the main loop's, or
 the margin reads -180 degrees with a note that gives the value.
 
+Operating points of the loop benches
+------------------------------------
+
+The loop, inner_loops and boost_loop decks find each operating point by
+Newton from seeds, so that no op or ac analysis falls back on ngspice's
+transient. A seed is a ``.param`` that a ``.nodeset`` line reads, and the
+control section rewrites it with ``alterparam`` before the ``reset`` that
+starts the next analysis. Every regulator in a deck has 42 seeded nets: the
+nets between its blocks, the amplifier's internal nets, VS, the boost mirror,
+the gate bias's filtered output, the reference's gate, stack, start-up and
+cascode nets with the nine nodes of its start-up pull-up, and the SEL decode
+outputs.
+
+Each input voltage starts with a transient of 300 us from all nodes at zero
+(``uic``, every seed at 0) with the input held and no load. Its last values
+seed the op at no load. The loads then follow in rising order (0, 30 uA,
+100 uA, 300 uA, 1 mA), each op seeded from the one before, and the ac runs of
+both load capacitors are seeded from their load's op. The manifest's
+``vout_op`` and ``ref_op`` therefore describe the point that both ac runs
+linearise around. inner_loops and boost_loop measure at no load and 1 mA only
+and solve the loads between as steps.
+
+In boost_loop the transient runs with the boost at rest and the servo off,
+because the servo turns a transient with the boost conveying into a
+relaxation oscillation. The first op with the servo on after each transient
+needs gmin or source stepping, since the servo's tanh is flat beyond 60 uV
+from the reference. The ops without the servo, which the ac runs start from,
+converge by Newton.
+
+The decks keep ``optran 1 1 1 100n 300u 0``, so a failed op still ends on a
+transient long enough for the amplifier's and the gate bias's filters, and
+signoff notes it.
+
 Manifest keys by bench
 ----------------------
 

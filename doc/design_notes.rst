@@ -583,3 +583,47 @@ there.
 
 Fix: the planted fault shorts the output-side NMOS cascode instead. The gain
 falls by about 25 dB and the rejection to 35.9 to 38.3 dB at tt and ss_cold.
+
+Operating points of the loop benches
+------------------------------------
+
+CI noted that the loop and inner_loops benches reached some operating points
+only through ngspice's transient fallback. Their logs placed them at 2.5 V and
+1 mA in the 1.2 V range at -40 C: the loop bench at ff_hot and ss_cold, and
+inner_loops at ss_cold. At ss_cold the loop's op of that condition converged
+by source stepping while the first ac run fell back on the transient, so the
+two probe runs behind one loop gain came from separate solutions. In 24 runs
+of the old decks (loop, inner_loops and boost_loop at the three corners in
+both ranges, the loop at -40 and 125 C), 176 of 1232 operating points
+converged by Newton alone, 1042 needed gmin or source stepping and 14 the
+transient.
+
+Cause: the decks seeded only the output, the filtered reference and the gate
+bias's filter. Newton lost its way in the amplifier's diode-connected side and
+in the current reference's start-up pull-up, ten long devices in series whose
+nodes carry a few nanoamperes. At ss_cold, 2.5 V and 1 mA, nodesets on the
+nets between the blocks were not enough, and one more on the amplifier's
+diode_left or mirror net let Newton converge. At ff_hot, 3.0 V and -40 C in the
+1.8 V range, 33 seeds without the pull-up were not enough, and its lowest node
+made the difference. The
+stepping methods also stop at the edge of their tolerance. At ss_cold, 5.0 V,
+-40 C and no load in the 1.2 V range the old op left the pass gate 0.84 mV from
+the solution found with reltol at 1e-7, which was worth 0.25 degrees of phase
+margin. The seeded op lands on that solution.
+
+Fix: the decks seed 42 nets of each regulator, as Bench data describes under
+"Operating points of the loop benches". Each input voltage starts from a
+300 us transient from all nodes at zero and no load, the loads follow in
+steps, and both ac runs start from their load's op. Every op and ac analysis
+at tt, ss_cold and ff_hot then converged by Newton, except boost_loop's first
+op with the servo on after each transient, which takes gmin or source
+stepping. Two first attempts failed. A transient seeded from the previous
+input's 1 mA solution stopped with "Timestep too small", so every transient
+starts from zero, and in inner_loops the step from no load straight to 1 mA
+defeated Newton, gmin and source stepping, so the loads between are solved
+too. Where the old decks had fallen back, the 300 us transient had settled,
+and those margins agree with the new ones within 0.01 degrees. Elsewhere the
+margins moved by at most 0.25 degrees, the loop's worst at ss_cold in the
+1.2 V range from 55.88 to 55.67 degrees. The same 24 runs took 986 s in all
+against 1378 s before. Only inner_loops at ff_hot took noticeably longer,
+by up to 16 %.
