@@ -627,3 +627,92 @@ margins moved by at most 0.25 degrees, the loop's worst at ss_cold in the
 1.2 V range from 55.88 to 55.67 degrees. The same 24 runs took 986 s in all
 against 1378 s before. Only inner_loops at ff_hot took noticeably longer,
 by up to 16 %.
+
+Release clamp
+-------------
+
+The load release (1 mA to 10 uA in 1 us into 100 pF) peaked at 114.5 % at
+ff_hot and about 117 % at the crossing corners, and an ideal 0.6 mS sink above
+103 % brought ff_hot only to 110.0 %, with the drawn core around it. The
+clamp is a new mechanism, so its attempts are counted afresh. Each was run on
+the schematic clamp with the drawn core extracted around it, ff_hot, 1.2 V
+range, 2.5 V, unless stated.
+
+1. A PMOS pair on the clamp's own tap against VREF with a 2 uA tail, the
+   difference of its two drain currents mirrored 1:50 into the sink, a copy of
+   that current into the amplifier's bias input and a copy into the boost's
+   common-gate source to hold it off. The clamp's gain was 0.29 mS and the
+   release peak 113.3 %. The copy into the amplifier's bias turned the gate so
+   hard that the output then fell to 86 % within 1.5 us.
+2. A 4 uA tail, a wider pair in weak inversion and a small sink in strong
+   inversion (about 190 times its diode) raised the gain to 1.7 mS and the
+   peak fell to 107.2 %. The clamp's own loop at 10 pF then read 10 to 25
+   degrees (14 at ss_cold, 5.0 V), because the pair's drain capacitance sat on
+   the node that drives the sink. Feeding the boost's common-gate source to
+   hold it off pushed that current through the boost's 10 pF into VOUT, which
+   raised the release peak from 107.4 to 109.9 %, and the copy into the
+   amplifier's bias raised the short-release peak from 113 to 126 %.
+3. As built: ground-gated PMOS cascodes keep the pair's drains off the excess
+   node, 50 fF from the sink's drain to its gate splits the two poles, the
+   hold-off shorts the boost's output mirror (port BOOST_HOLD of pass_stage)
+   instead of feeding its source, and nothing reaches the amplifier's bias.
+   With the sink at 190 times its diode the extracted clamp read 38 degrees at
+   100 pF in the clamp_loop bench (tt and ff_hot, 1.2 V range), where its
+   crossover near 2.6 MHz met the main loop's. The sink is now 95 times its
+   diode (10 um), which read 51 to 79 degrees there, and the release peak on
+   the schematic clamp is 107.1 % at ff_hot, 108.0 % at tt, 108.6 % at
+   ss_cold and 109.0 % and 110.2 % at ff_passives_high and ss_hot.
+
+The clamp's loop is measured with the main loop regulating and the clamp made
+to convey by a reference 20 mV low. Pushed above its trip point by a current
+into VOUT, with the pass off, the clamp alone holds the output and its loop
+read only 13 to 45 degrees over tt, ss_cold and ff_hot (the drawn clamp with
+its first sink). That state needs current forced into the output, which the
+specification's 0 to 1 mA load never does, so it is not a row; the datasheet
+states it.
+
+Output short release
+--------------------
+
+Releasing a 100 us output short at 5.0 V peaked at 120.3 % at ss_cold. During
+the short the amplifier holds the pass gate at ground, and on release VS
+recovers from 1.8 to 2.6 V while the gate follows the output through the
+Miller capacitor, so the output rises until the pass's VSG falls to its
+threshold. A sink on VOUT cannot catch this: the charge arrives within 60 ns,
+and an ideal 20 mS sink of 5 mA still left 109.0 %.
+
+Cause: the sense copy follows the pass current to about 250 uA in the short,
+so the adaptive bias drives the amplifier at ten times its normal current, and
+at the release its pull-down holds the gate against the Miller capacitor and
+the drive.
+
+Attempts:
+
+1. A current limit from the sense copy lifting the gate at four times the
+   load: the strong lift pulled the gate up through the Miller capacitor and
+   kicked the output to 132 %.
+2. A gate floor, a native follower from VS under a replica of the pass: it
+   held the short to 3 to 13 mA, but the native device's threshold spread the
+   limit from 1 mA at ff_hot (where it cut into the 1 mA load step) to 13 mA
+   at ss_cold (113 %).
+3. 5 kOhm in the sense finger's source capped the copy and gave 106.2 % at
+   ss_cold, but the adaptive bias fell by half at 1 mA and supply rejection at
+   ss_cold dropped from 42.2 to 36.1 dB (1.8 V range, 3.0 V). Restoring the
+   copy's share brought the short release back to 119 %, and a sharp cap on the
+   amplifier's bias input (a native clamp under a long replica diode) left
+   116 to 118 %.
+
+Fix: a native cascode with its gate on VOUT between the copy's output mirror
+and the amplifier's bias input. With the output short it cuts the adaptive
+bias off, and in regulation it is a cascode with its gate 1.2 V or 1.8 V high.
+The short release is 107.0 % at ss_cold on the schematic pass stage, supply
+rejection 42.7 dB, and the release peak 105.9 % at ff_hot.
+
+Start-up with the reference present
+-----------------------------------
+
+Started from the operating point at no input, where the bench reference has
+already charged the amplifier's 10 pF reference filter, the 10 us ramp to
+3.3 V peaked at 111.9 % at ff_hot (1.2 V range). The filter was the only soft
+start, and it worked only when it started empty. With the clamp the same ramp
+peaks at 105.7 %, and the startup bench runs every ramp from both states.

@@ -6,7 +6,10 @@ specification and the plan. They worked concrete cases by hand from the kit's
 model cards, and nothing was simulated at that stage. A second reading of the
 plan later added two cases (S1 and S2). The first cut was then reviewed by
 runs at tt, ss_cold and ff_hot (R16 to R27), and the plan for the drawn core
-by reading it against the first cut (P1 to P5). This table keeps each
+by reading it against the first cut (P1 to P5). The drawn core was reviewed by
+runs on its extraction, known-answer records and stress cases (R28 to R38), and
+the plan beyond the specification by reading it against the drawn cells (P6 to
+P10). This table keeps each
 finding, the change it made and the test or run that covers it. Row names in the last
 column are rows of the sign-off configuration (signoff/oveldo.toml and the
 locked limits it includes).
@@ -284,3 +287,109 @@ locked limits it includes).
      - serious
      - oveldo_core keeps estimated loads on FB, GATE, VG, IAMP and VOUT.
      - every row of the sign-off configuration
+   * - R28
+     - The load release (1 mA to 10 uA in 1 us into 100 pF) peaked at 114.5 %
+       at ff_hot and about 117 % at the crossing corners.
+     - serious
+     - A release clamp (cell release_clamp, drawn): a sink on VOUT that
+       conveys above about 103 % of nominal, sensing through its own tap with
+       speed-up capacitors, current-limited by its 5 uA tail. Three attempts
+       are in the design notes under Release clamp.
+     - release_peak, clamp_rest (dc, with mismatch), trip_point (the clamp's
+       own configuration), crossings
+   * - R29
+     - The crossing corners missed the undershoot (156.3 mV at
+       ff_passives_high, 153.4 mV at ss_hot) and the boost's loop at ss_hot
+       (44.97 deg).
+     - serious
+     - No new attempt; the three recorded under The pull-down boost's own loop
+       stand, and the bleed stays 10 uA. Listed on the pending list with the
+       crossing run's figures.
+     - step_undershoot and boost_loop in make crossings
+   * - R30
+     - The measurements passed a regenerative inner loop, a slow tail after a
+       final value and a cut record.
+     - serious (verification)
+     - Inner loops fail where T at the lowest frequency is 1 or more and not
+       positive and real; settling needs the values flat over the last tau
+       before the window's end; every manifest line gives its record's stop,
+       and a short or cut record fails; bias_start reads a 20 us final window.
+     - unit tests in tests/test_meas_*.py, each failing on the old code
+   * - R31
+     - No output noise figure.
+     - moderate
+     - Not built in this step.
+     - none yet
+   * - R32
+     - Half of the pass stage is capacitor beside the devices.
+     - moderate
+     - Not built in this step; the macro step puts capacitors over devices.
+     - each drawn block's area from its own configuration
+   * - R33
+     - Power-down forward-biases the pass drain into its well.
+     - minor
+     - Not built in this step.
+     - none yet
+   * - R34
+     - Releasing a 100 us output short overshot to 120.3 % at ss_cold.
+     - serious
+     - A sink cannot catch it. The adaptive bias is cut off while the output
+       is down, by a native cascode with its gate on VOUT, so the amplifier
+       does not hold the gate on ground with ten times its current (design
+       notes, Output short release).
+     - short_release_peak
+   * - R35
+     - Nothing limits the output current (9 to 19 mA in a short at 5.0 V).
+     - moderate
+     - No limit in this step; the startup bench prints the input current
+       during the short and the datasheet states it.
+     - startup.short_input_ma, printed
+   * - R36
+     - Brown-out, slow-ramp and client start-up peaks sat at 108 to 109 %.
+     - moderate
+     - The clamp bounds them.
+     - brownout_peak, startup_peak; startup prints the 100 us ramp's peak
+       (slow_ramp_peak_pct)
+   * - R37
+     - loop and inner_loops reached some operating points only through
+       ngspice's transient fallback.
+     - moderate (verification)
+     - Each condition's operating point is seeded on 42 nets from a settled
+       transient and from the load before, and converges by Newton (design
+       notes, Operating points of the loop benches).
+     - the sign-off run's notes
+   * - R38
+     - The start-up peak held 110 % only while the reference filter started
+       empty (111.9 % at ff_hot with the reference present).
+     - serious
+     - The clamp catches it; the startup bench runs every ramp from all nodes
+       at zero and again from the operating point at no input.
+     - startup_peak and startup_settling, both starting states
+   * - P6
+     - The sleep current budget was over its own limit.
+     - serious
+     - Folded into the plan for the sleep mode; not built in this step.
+     - the sleep mode's rows, when built
+   * - P7
+     - Power-up in sleep could not settle within its own time.
+     - serious
+     - Folded into the plan (power-good gating); not built in this step.
+     - the sleep mode's rows, when built
+   * - P8
+     - A clamp sensing at FB cannot be stable at 10 pF.
+     - serious
+     - The clamp senses through its own tap with speed-up capacitors, adds
+       nothing to FB, and its gain is set by its own loop's margin.
+     - clamp_loop (10 pF and 100 pF, also with the boost forced)
+   * - P9
+     - The clamp sets off the boost.
+     - moderate
+     - The clamp shorts the boost's output mirror (BOOST_HOLD) while it
+       conveys.
+     - clamp_loop with the boost forced; release_peak; pulse_peak
+   * - P10
+     - CI time had no budget for the new rows.
+     - moderate
+     - Per-bench CPU time measured before the rows were added (README, CI
+       time).
+     - the CI log's wall time
