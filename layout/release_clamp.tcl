@@ -184,7 +184,7 @@ set x [small diode_sense n [expr {$x + 4.0}] $row_a 8 4 1 {GND sense_drain} sens
 set x [small subtract n [expr {$x + 3.0}] $row_a 8 4 1 {GND excess} sense_drain GND c1]
 set x [small cascode_reference p [expr {$x + 4.0}] $row_a 4 0.5 1 {reference_pair excess} GND reference_pair c1]
 set x [small diode_excess n [expr {$x + 4.0}] $row_a 0.42 2 1 {GND excess} excess GND c1]
-set x [small sink n [expr {$x + 3.0}] $row_a 5 0.5 4 {GND SINK} excess GND c1]
+set x [small sink n [expr {$x + 3.0}] $row_a 5 0.5 2 {GND SINK} excess GND c1]
 set x [small hold n [expr {$x + 3.0}] $row_a 5 0.5 1 {GND HOLD} excess GND c1]
 
 # Capacitors
