@@ -75,7 +75,7 @@ iload_d vout_d 0 {load}
 + seed_cascode_p_m = 0 seed_cascode_p_a = 0 seed_cascode_p_d = 0 seed_diode_left_m = 0 seed_diode_left_a = 0 seed_diode_left_d = 0
 + seed_diode_right_m = 0 seed_diode_right_a = 0 seed_diode_right_d = 0 seed_source_left_m = 0 seed_source_left_a = 0 seed_source_left_d = 0
 + seed_source_right_m = 0 seed_source_right_a = 0 seed_source_right_d = 0 seed_vs_m = 0 seed_vs_a = 0 seed_vs_d = 0
-+ seed_boost_drain_m = 0 seed_boost_drain_a = 0 seed_boost_drain_d = 0 seed_boost_mid_m = 0 seed_boost_mid_a = 0 seed_boost_mid_d = 0
++ seed_boost_drain_m = 0 seed_boost_drain_a = 0 seed_boost_drain_d = 0 seed_boost_hold_m = 0 seed_boost_hold_a = 0 seed_boost_hold_d = 0
 + seed_lift_m = 0 seed_lift_a = 0 seed_lift_d = 0 seed_sense_drain_m = 0 seed_sense_drain_a = 0 seed_sense_drain_d = 0
 + seed_sense_m = 0 seed_sense_a = 0 seed_sense_d = 0 seed_pgate_m = 0 seed_pgate_a = 0 seed_pgate_d = 0
 + seed_stack_top_m = 0 seed_stack_top_a = 0 seed_stack_top_d = 0 seed_start_m = 0 seed_start_a = 0 seed_start_d = 0
@@ -108,7 +108,7 @@ iload_d vout_d 0 {load}
 .nodeset v(xamp_m.source_right) = {seed_source_right_m} v(xamp_a.source_right) = {seed_source_right_a} v(xamp_d.source_right) = {seed_source_right_d}
 .nodeset v(xpass_m.vs) = {seed_vs_m} v(xpass_a.vs) = {seed_vs_a} v(xpass_d.vs) = {seed_vs_d}
 .nodeset v(xpass_m.boost_drain) = {seed_boost_drain_m} v(xpass_a.boost_drain) = {seed_boost_drain_a} v(xpass_d.boost_drain) = {seed_boost_drain_d}
-.nodeset v(xpass_m.boost_mid) = {seed_boost_mid_m} v(xpass_a.boost_mid) = {seed_boost_mid_a} v(xpass_d.boost_mid) = {seed_boost_mid_d}
+.nodeset v(boost_hold_m) = {seed_boost_hold_m} v(boost_hold_a) = {seed_boost_hold_a} v(boost_hold_d) = {seed_boost_hold_d}
 .nodeset v(xpass_m.lift) = {seed_lift_m} v(xpass_a.lift) = {seed_lift_a} v(xpass_d.lift) = {seed_lift_d}
 .nodeset v(xpass_m.sense_drain) = {seed_sense_drain_m} v(xpass_a.sense_drain) = {seed_sense_drain_a} v(xpass_d.sense_drain) = {seed_sense_drain_d}
 .nodeset v(xgatebias_m.sense) = {seed_sense_m} v(xgatebias_a.sense) = {seed_sense_a} v(xgatebias_d.sense) = {seed_sense_d}
@@ -153,7 +153,7 @@ optran 1 1 1 100n 300u 0
 set seed_params = ( seed_iamp_m seed_iamp_a seed_iamp_d )
 set seed_nodes = ( iamp_m x_adaptive iamp_d )
 foreach regulator m a d
-  foreach name vout vg gate fb igate ibleed slew_down slew_up boost_down
+  foreach name vout vg gate fb igate ibleed slew_down slew_up boost_down boost_hold
     set seed_params = ( $seed_params seed_{$name}_{$regulator} )
     set seed_nodes = ( $seed_nodes {$name}_{$regulator} )
   end
@@ -161,7 +161,7 @@ foreach regulator m a d
     set seed_params = ( $seed_params seed_{$name}_{$regulator} )
     set seed_nodes = ( $seed_nodes xamp_{$regulator}.{$name} )
   end
-  foreach name vs boost_drain boost_mid lift sense_drain
+  foreach name vs boost_drain lift sense_drain
     set seed_params = ( $seed_params seed_{$name}_{$regulator} )
     set seed_nodes = ( $seed_nodes xpass_{$regulator}.{$name} )
   end

@@ -29,7 +29,7 @@ iload x 0 {load}
 + seed_igate = 0 seed_ibleed = 0 seed_slew_down = 0 seed_slew_up = 0 seed_boost_down = 0
 + seed_reference = 0 seed_tail = 0 seed_fold = 0 seed_fold_left = 0 seed_mirror = 0
 + seed_cascode_n = 0 seed_cascode_p = 0 seed_diode_left = 0 seed_diode_right = 0 seed_source_left = 0
-+ seed_source_right = 0 seed_vs = 0 seed_boost_drain = 0 seed_boost_mid = 0 seed_lift = 0
++ seed_source_right = 0 seed_vs = 0 seed_boost_drain = 0 seed_boost_hold = 0 seed_lift = 0
 + seed_sense_drain = 0 seed_sense = 0 seed_pgate = 0 seed_stack_top = 0 seed_start = 0
 + seed_cascode = 0 seed_pullup1 = 0 seed_pullup2 = 0 seed_pullup3 = 0 seed_pullup4 = 0
 + seed_pullup5 = 0 seed_pullup6 = 0 seed_pullup7 = 0 seed_pullup8 = 0 seed_pullup9 = 0
@@ -42,7 +42,7 @@ iload x 0 {load}
 + v(xdut.xamp.fold_left) = {seed_fold_left} v(xdut.xamp.mirror) = {seed_mirror} v(xdut.xamp.cascode_n) = {seed_cascode_n}
 + v(xdut.xamp.cascode_p) = {seed_cascode_p} v(xdut.xamp.diode_left) = {seed_diode_left} v(xdut.xamp.diode_right) = {seed_diode_right}
 + v(xdut.xamp.source_left) = {seed_source_left} v(xdut.xamp.source_right) = {seed_source_right}
-.nodeset v(xdut.xpass.vs) = {seed_vs} v(xdut.xpass.boost_drain) = {seed_boost_drain} v(xdut.xpass.boost_mid) = {seed_boost_mid}
+.nodeset v(xdut.xpass.vs) = {seed_vs} v(xdut.xpass.boost_drain) = {seed_boost_drain} v(xdut.boost_hold) = {seed_boost_hold}
 + v(xdut.xpass.lift) = {seed_lift} v(xdut.xpass.sense_drain) = {seed_sense_drain}
 .nodeset v(xdut.xgatebias.sense) = {seed_sense}
 .nodeset v(xdut.xbias.pgate) = {seed_pgate} v(xdut.xbias.stack_top) = {seed_stack_top} v(xdut.xbias.start) = {seed_start}
@@ -75,7 +75,7 @@ optran 1 1 1 100n 300u 0
 * seeded nodes
 set seed_params = ( seed_x )
 set seed_nodes = ( x )
-foreach name vg gate fb iamp igate ibleed slew_down slew_up boost_down
+foreach name vg gate fb iamp igate ibleed slew_down slew_up boost_down boost_hold
   set seed_params = ( $seed_params seed_{$name} )
   set seed_nodes = ( $seed_nodes xdut.{$name} )
 end
@@ -83,7 +83,7 @@ foreach name reference tail fold fold_left mirror cascode_n cascode_p diode_left
   set seed_params = ( $seed_params seed_{$name} )
   set seed_nodes = ( $seed_nodes xdut.xamp.{$name} )
 end
-foreach name vs boost_drain boost_mid lift sense_drain
+foreach name vs boost_drain lift sense_drain
   set seed_params = ( $seed_params seed_{$name} )
   set seed_nodes = ( $seed_nodes xdut.xpass.{$name} )
 end
