@@ -50,6 +50,7 @@ ireturn vdd gate {return_current}
 + seed_cascode = 0 seed_pullup1 = 0 seed_pullup2 = 0 seed_pullup3 = 0 seed_pullup4 = 0
 + seed_pullup5 = 0 seed_pullup6 = 0 seed_pullup7 = 0 seed_pullup8 = 0 seed_pullup9 = 0
 + seed_sel_low = 0 seed_sel_high = 0
++ seed_adapt_gated = 0 seed_clamp_excess = 0 seed_clamp_tail = 0 seed_clamp_sense_drain = 0 seed_clamp_sense = 0 seed_clamp_bias = 0 seed_clamp_sel_low = 0
 .nodeset v(vout) = {seed_vout} v(vg) = {seed_vg} v(gate) = {seed_gate}
 + v(fb) = {seed_fb} v(iamp) = {seed_iamp} v(igate) = {seed_igate}
 + v(ibleed) = {seed_ibleed} v(slew_down) = {seed_slew_down} v(slew_up) = {seed_slew_up}
@@ -67,6 +68,8 @@ ireturn vdd gate {return_current}
 + v(xbias.pullup6) = {seed_pullup6} v(xbias.pullup7) = {seed_pullup7} v(xbias.pullup8) = {seed_pullup8}
 + v(xbias.pullup9) = {seed_pullup9}
 .nodeset v(xdivider.sel_low) = {seed_sel_low} v(xdivider.sel_high) = {seed_sel_high}
+.nodeset v(xpass.adapt_gated) = {seed_adapt_gated}
+.nodeset v(xclamp.excess) = {seed_clamp_excess} v(xclamp.tail) = {seed_clamp_tail} v(xclamp.sense_drain) = {seed_clamp_sense_drain} v(xclamp.sense) = {seed_clamp_sense} v(xclamp.bias) = {seed_clamp_bias} v(xclamp.sel_low) = {seed_clamp_sel_low}
 
 .control
 set num_threads=1
@@ -110,6 +113,12 @@ foreach name pgate stack_top start cascode pullup1 pullup2 pullup3 pullup4 pullu
 end
 set seed_params = ( $seed_params seed_sense seed_sel_low seed_sel_high )
 set seed_nodes = ( $seed_nodes xgatebias.sense xdivider.sel_low xdivider.sel_high )
+set seed_params = ( $seed_params seed_adapt_gated )
+set seed_nodes = ( $seed_nodes xpass.adapt_gated )
+foreach name excess tail sense_drain sense bias sel_low
+  set seed_params = ( $seed_params seed_clamp_{$name} )
+  set seed_nodes = ( $seed_nodes xclamp.{$name} )
+end
 
 foreach vin_value $vin_list
   * from all nodes at zero with the input held and no load, the boost at rest and the servo off

@@ -85,6 +85,10 @@ iload_d vout_d 0 {load}
 + seed_pullup6_m = 0 seed_pullup6_a = 0 seed_pullup6_d = 0 seed_pullup7_m = 0 seed_pullup7_a = 0 seed_pullup7_d = 0
 + seed_pullup8_m = 0 seed_pullup8_a = 0 seed_pullup8_d = 0 seed_pullup9_m = 0 seed_pullup9_a = 0 seed_pullup9_d = 0
 + seed_sel_low_m = 0 seed_sel_low_a = 0 seed_sel_low_d = 0 seed_sel_high_m = 0 seed_sel_high_a = 0 seed_sel_high_d = 0
++ seed_adapt_gated_m = 0 seed_adapt_gated_a = 0 seed_adapt_gated_d = 0 seed_clamp_excess_m = 0 seed_clamp_excess_a = 0 seed_clamp_excess_d = 0
++ seed_clamp_tail_m = 0 seed_clamp_tail_a = 0 seed_clamp_tail_d = 0 seed_clamp_sense_drain_m = 0 seed_clamp_sense_drain_a = 0 seed_clamp_sense_drain_d = 0
++ seed_clamp_sense_m = 0 seed_clamp_sense_a = 0 seed_clamp_sense_d = 0 seed_clamp_bias_m = 0 seed_clamp_bias_a = 0 seed_clamp_bias_d = 0
++ seed_clamp_sel_low_m = 0 seed_clamp_sel_low_a = 0 seed_clamp_sel_low_d = 0
 .nodeset v(vout_m) = {seed_vout_m} v(vout_a) = {seed_vout_a} v(vout_d) = {seed_vout_d}
 .nodeset v(vg_m) = {seed_vg_m} v(vg_a) = {seed_vg_a} v(vg_d) = {seed_vg_d}
 .nodeset v(gate_m) = {seed_gate_m} v(gate_a) = {seed_gate_a} v(gate_d) = {seed_gate_d}
@@ -127,6 +131,13 @@ iload_d vout_d 0 {load}
 .nodeset v(xbias_m.pullup9) = {seed_pullup9_m} v(xbias_a.pullup9) = {seed_pullup9_a} v(xbias_d.pullup9) = {seed_pullup9_d}
 .nodeset v(xdivider_m.sel_low) = {seed_sel_low_m} v(xdivider_a.sel_low) = {seed_sel_low_a} v(xdivider_d.sel_low) = {seed_sel_low_d}
 .nodeset v(xdivider_m.sel_high) = {seed_sel_high_m} v(xdivider_a.sel_high) = {seed_sel_high_a} v(xdivider_d.sel_high) = {seed_sel_high_d}
+.nodeset v(xpass_m.adapt_gated) = {seed_adapt_gated_m} v(xpass_a.adapt_gated) = {seed_adapt_gated_a} v(xpass_d.adapt_gated) = {seed_adapt_gated_d}
+.nodeset v(xclamp_m.excess) = {seed_clamp_excess_m} v(xclamp_a.excess) = {seed_clamp_excess_a} v(xclamp_d.excess) = {seed_clamp_excess_d}
+.nodeset v(xclamp_m.tail) = {seed_clamp_tail_m} v(xclamp_a.tail) = {seed_clamp_tail_a} v(xclamp_d.tail) = {seed_clamp_tail_d}
+.nodeset v(xclamp_m.sense_drain) = {seed_clamp_sense_drain_m} v(xclamp_a.sense_drain) = {seed_clamp_sense_drain_a} v(xclamp_d.sense_drain) = {seed_clamp_sense_drain_d}
+.nodeset v(xclamp_m.sense) = {seed_clamp_sense_m} v(xclamp_a.sense) = {seed_clamp_sense_a} v(xclamp_d.sense) = {seed_clamp_sense_d}
+.nodeset v(xclamp_m.bias) = {seed_clamp_bias_m} v(xclamp_a.bias) = {seed_clamp_bias_a} v(xclamp_d.bias) = {seed_clamp_bias_d}
+.nodeset v(xclamp_m.sel_low) = {seed_clamp_sel_low_m} v(xclamp_a.sel_low) = {seed_clamp_sel_low_a} v(xclamp_d.sel_low) = {seed_clamp_sel_low_d}
 
 .control
 set num_threads=1
@@ -171,6 +182,12 @@ foreach regulator m a d
   end
   set seed_params = ( $seed_params seed_sense_{$regulator} seed_sel_low_{$regulator} seed_sel_high_{$regulator} )
   set seed_nodes = ( $seed_nodes xgatebias_{$regulator}.sense xdivider_{$regulator}.sel_low xdivider_{$regulator}.sel_high )
+  set seed_params = ( $seed_params seed_adapt_gated_{$regulator} )
+  set seed_nodes = ( $seed_nodes xpass_{$regulator}.adapt_gated )
+  foreach name excess tail sense_drain sense bias sel_low
+    set seed_params = ( $seed_params seed_clamp_{$name}_{$regulator} )
+    set seed_nodes = ( $seed_nodes xclamp_{$regulator}.{$name} )
+  end
 end
 
 foreach vin_value $vin_list

@@ -34,6 +34,7 @@ iload x 0 {load}
 + seed_cascode = 0 seed_pullup1 = 0 seed_pullup2 = 0 seed_pullup3 = 0 seed_pullup4 = 0
 + seed_pullup5 = 0 seed_pullup6 = 0 seed_pullup7 = 0 seed_pullup8 = 0 seed_pullup9 = 0
 + seed_sel_low = 0 seed_sel_high = 0
++ seed_adapt_gated = 0 seed_clamp_excess = 0 seed_clamp_tail = 0 seed_clamp_sense_drain = 0 seed_clamp_sense = 0 seed_clamp_bias = 0 seed_clamp_sel_low = 0
 .nodeset v(x) = {seed_x} v(xdut.vg) = {seed_vg} v(xdut.gate) = {seed_gate}
 + v(xdut.fb) = {seed_fb} v(xdut.iamp) = {seed_iamp} v(xdut.igate) = {seed_igate}
 + v(xdut.ibleed) = {seed_ibleed} v(xdut.slew_down) = {seed_slew_down} v(xdut.slew_up) = {seed_slew_up}
@@ -51,6 +52,8 @@ iload x 0 {load}
 + v(xdut.xbias.pullup6) = {seed_pullup6} v(xdut.xbias.pullup7) = {seed_pullup7} v(xdut.xbias.pullup8) = {seed_pullup8}
 + v(xdut.xbias.pullup9) = {seed_pullup9}
 .nodeset v(xdut.xdivider.sel_low) = {seed_sel_low} v(xdut.xdivider.sel_high) = {seed_sel_high}
+.nodeset v(xdut.xpass.adapt_gated) = {seed_adapt_gated}
+.nodeset v(xdut.xclamp.excess) = {seed_clamp_excess} v(xdut.xclamp.tail) = {seed_clamp_tail} v(xdut.xclamp.sense_drain) = {seed_clamp_sense_drain} v(xdut.xclamp.sense) = {seed_clamp_sense} v(xdut.xclamp.bias) = {seed_clamp_bias} v(xdut.xclamp.sel_low) = {seed_clamp_sel_low}
 
 .control
 set num_threads=1
@@ -93,6 +96,12 @@ foreach name pgate stack_top start cascode pullup1 pullup2 pullup3 pullup4 pullu
 end
 set seed_params = ( $seed_params seed_sense seed_sel_low seed_sel_high )
 set seed_nodes = ( $seed_nodes xdut.xgatebias.sense xdut.xdivider.sel_low xdut.xdivider.sel_high )
+set seed_params = ( $seed_params seed_adapt_gated )
+set seed_nodes = ( $seed_nodes xdut.xpass.adapt_gated )
+foreach name excess tail sense_drain sense bias sel_low
+  set seed_params = ( $seed_params seed_clamp_{$name} )
+  set seed_nodes = ( $seed_nodes xdut.xclamp.{$name} )
+end
 
 foreach vin_value $vin_list
   * from all nodes at zero with the input held and no load

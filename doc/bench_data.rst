@@ -96,7 +96,9 @@ starts the next analysis. Every regulator in a deck has 42 seeded nets: the
 nets between its blocks, the amplifier's internal nets, VS, the boost mirror,
 the gate bias's filtered output, the reference's gate, stack, start-up and
 cascode nets with the nine nodes of its start-up pull-up, and the SEL decode
-outputs.
+outputs. Since the release clamp and the gated adaptive copy joined the
+regulator, the clamp's excess, tail, sense, bias and decode nets and the
+copy's gated node are seeded as well.
 
 Each input voltage starts with a transient of 300 us from all nodes at zero
 (``uic``, every seed at 0) with the input held and no load. Its last values
@@ -118,6 +120,30 @@ The decks keep ``optran 1 1 1 100n 300u 0``, so a failed op still ends on a
 transient long enough for the amplifier's and the gate bias's filters, and
 signoff notes it.
 
+Start-up states, shorts and the clamp's loop
+--------------------------------------------
+
+The startup deck runs each 10 us ramp twice: from all nodes at zero
+(``uic``, ``reference=empty``) and from the operating point at no input,
+where the bench reference has already charged the amplifier's reference filter
+(``reference=present``). Both count in ``settling_us`` and ``peak_pct``. A
+100 us ramp to 3.3 V runs from both states too (``kind=slow_ramp``) and only
+its peak is printed, as ``slow_ramp_peak_pct``.
+
+A ``kind=short_release`` line is a 100 us short of the output at 5.0 V,
+released in 10 ns at ``t_release``. ``short_release_peak_pct`` is the highest
+output from ``t_release`` to the record's end as a share of nominal, and needs
+the output alive over the 2 us before ``t_short`` and in the last 5 us.
+``short_input_ma`` is the mean input current from 10 us after ``t_short`` to
+1 us before ``t_release``.
+
+The clamp_loop deck makes the release clamp convey with the main loop
+regulating: the clamp reads its own reference 20 mV low. ``clamp_op`` is the
+clamp's current at the operating point, and a condition where it is under
+5 uA reads -180 degrees, since a clamp that does not convey says nothing about
+its loop. ``boost`` (0 or 1) marks the conditions with the drive and the boost
+forced as in boost_loop.
+
 Manifest keys by bench
 ----------------------
 
@@ -135,7 +161,8 @@ Every line carries ``stop`` besides the keys below.
    * - dc
      - ``file nominal vin load vref t0 t1``
      - ``v(vout)``, ``v(xdut.gate)``, ``v(xdut.xpass.vs)``,
-       ``v(xdut.xamp.fold)``, ``v(xdut.xamp.source_right)``
+       ``v(xdut.xamp.fold)``, ``v(xdut.xamp.source_right)``,
+       ``i(vclamp)`` (the release clamp's current, negative when it sinks)
    * - loop
      - ``file_v file_i nominal vin load cl vout_op ref_op``
      - ``v(x)``, ``i(vprobe)``
@@ -145,6 +172,9 @@ Every line carries ``stop`` besides the keys below.
    * - boost_loop
      - ``loop file_v file_i nominal vin load cl vout_op ref_op``
      - ``v(x_boost)``, ``i(vprobe_boost)``
+   * - clamp_loop
+     - ``loop file_v file_i nominal vin load cl vout_op ref_op clamp_op``
+     - ``v(x_clamp)``, ``i(vprobe_clamp)``
    * - psrr
      - ``file nominal vin load cl vout_op ref_op use``
      - ``v(vout)``, ``v(vdd)``
@@ -154,12 +184,15 @@ Every line carries ``stop`` besides the keys below.
    * - load_step, ``kind=pulse``
      - ``file nominal kind tau t_on t_pulse``
      - ``v(vout)``
-   * - startup, ``kind=ramp`` or ``kind=held``
+   * - startup, ``kind=ramp``, ``kind=held`` or ``kind=slow_ramp``
      - ``file nominal kind tau t0``
      - ``v(vout)``
    * - startup, ``kind=short``
      - ``file nominal kind tau t_short``
      - ``v(vout)``
+   * - startup, ``kind=short_release``
+     - ``file nominal kind tau t0 t_short t_release``
+     - ``v(vout)``, ``i(vsupply)``
    * - quiescent
      - ``file nominal t0 t1``
      - ``i(vsupply)``, ``v(vout)``
