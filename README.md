@@ -2,7 +2,7 @@
 
 oveldo is a capacitor-less linear regulator for a SKY130 power-management chip. It gives 1.2 V (SEL low, 2.5 to 5.0 V in) or 1.8 V (SEL high, 3.0 to 5.0 V in) at 0 to 1 mA, stable with 10 to 100 pF of load and no external capacitor, from -40 to 125 C. A native 5 V NMOS follower pre-regulates the source of the PMOS pass device, and its gate rides a bipolar stack two emitter-base drops above the output. Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice and judged by `signoff`.
 
-The core (error_amp, pass_stage and feedback_divider) is drawn, one short Magic script a block, and every row simulates it as its C-only extraction; the current reference and the gate bias are simulated as schematics. A class-AB gate drive carries the output's slew current into the pass gate, so the loop needs no external capacitor and the load step stays within its limit. A continuous-time Verilog-A model (model/oveldo.va, OpenVAF), fitted at each corner from short decks on the extracted core, agreed with the transistors' supply rejection at 10 kHz within 1.8 dB in the run of commit 43921f6 named under Results, and carries the long rectifier-ripple records. The datasheet is doc/datasheet.rst.
+The core (error_amp, pass_stage, feedback_divider and release_clamp) is drawn, one short Magic script a block, and every row simulates it as its C-only extraction; the current reference and the gate bias are simulated as schematics. A class-AB gate drive carries the output's slew current into the pass gate, so the loop needs no external capacitor and the load step stays within its limit. A release clamp sinks current from the output once it stands about 3 % above nominal, which holds the load release, the release of an output short and a start-up with the reference already present under 110 %. A continuous-time Verilog-A model (model/oveldo.va, OpenVAF), fitted at each corner from short decks on the extracted core, agreed with the transistors' supply rejection at 10 kHz within 1.8 dB in the run of commit 43921f6 named under Results, and carries the long rectifier-ripple records. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -21,8 +21,13 @@ IBLEED                              │                    ▲          copy of 
                                     │                               pull-down boost over a threshold,
                                     │                               20 pF hold-off on VG
                                     │                               10 uA bleed
+                                    │                               adaptive copy gated by VOUT
                            feedback_divider ◄── SENSE ◄── 1 kOhm ── VOUT
                            6 x 25 kOhm res_high_po, SEL picks 3/6 or 2/6
+                                                                     │
+                           release_clamp: own 1.55 MOhm tap at 103 % ─┤
+                           PMOS pair vs VREF, 5 uA tail ── sink on VOUT
+                           holds the boost off (BOOST_HOLD) while it conveys
 ```
 
 Areas come from each block's own `signoff run` on a clean clone of commit 43921f6.
