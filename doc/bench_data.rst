@@ -47,11 +47,13 @@ A settling figure also needs a flat final value. The spread (maximum less
 minimum) of the final window and its drift (the mean of its second half less
 that of its first) must each stay within a tenth of the settling band, or the
 figure fails with a note that names the check. The same holds over the last
-``tau`` before the window's end, or over the final window where that is
+two ``tau`` before the window's end, or over the final window where that is
 longer. A tail slower than ``tau`` moves too little within a final window of
 2 or 5 us to show, and would read as settled early, while a tail faster than
-``tau`` has almost nothing left to move five ``tau`` after its event. A
-sustained oscillation inside the band never reads as settled either.
+``tau`` has almost nothing left to move five ``tau`` after its event. Over one
+``tau`` a 20 mV tail of 35 us after the load step still passed and read 12.4 us
+against a true 17.9 us. A sustained oscillation inside the band never reads as
+settled either.
 
 The final window is the 2 us before the falling edge for the load step, the
 last 5 us of the record for start-up and the brown-out, and the last 20 us for

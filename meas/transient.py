@@ -15,6 +15,8 @@ FAILED_LOW = 0.0
 
 # Bound over corners of the slowest internal filter (the amplifier's reference filter, about 9 us at tt).
 SLOWEST_FILTER = 15e-6
+# span before a settling window's end, in taus, over which the values must stay flat
+FLAT_TAUS = 2
 
 
 class Trace:
@@ -48,10 +50,11 @@ class Trace:
         problems = final.flatness_problems(band, unit)
 
         # A tail slower than tau moves too little within a short final window to show, so the values must
-        # also stay flat over the last tau before end.
-        if final.end - final.start < self.tau:
-            what = f"{self.column} over the {self.tau / MICRO:g} us before {end / MICRO:g} us"
-            problems += Level(self.record, self.values, end - self.tau, end, what).flatness_problems(band, unit)
+        # also stay flat over the last two taus before end. Over one tau a 20 mV tail of 35 us still passed.
+        span = FLAT_TAUS * self.tau
+        if final.end - final.start < span:
+            what = f"{self.column} over the {span / MICRO:g} us before {end / MICRO:g} us"
+            problems += Level(self.record, self.values, end - span, end, what).flatness_problems(band, unit)
         if trouble(notes, *problems):
             return FAILED_SETTLING_US
         settled = settle_time(self.record, self.values, start, end, final.mean, band, hold, "settling")

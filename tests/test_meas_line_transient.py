@@ -137,18 +137,18 @@ def test_brownout_recovery_in_the_last_hold(tmp_path):
     assert figures("line_transient", tmp_path)["brownout_recovery_us"] == 1000
 
 
-# The recovery's final value must be flat over the 15 us (one tau) before the record's end, 225..240 us.
+# The recovery's final value must be flat over the 30 us (two taus) before the record's end, 210..240 us.
 
 def test_brownout_slow_tail(tmp_path):
     # 76 mV decaying with 40 us from the return leaves the 1% band 74.0 us after it. 5 mV is left at
-    # the end, so the last 5 us alone read 59 us; over 15 us the tail moves 2.3 mV.
+    # the end, so the last 5 us alone read 59 us; over 30 us the tail moves 5.6 mV.
     time = time_axis(BROWNOUT_END, STEP)
     vout = brownout_wave(time) + slow_tail(time, RETURN, 0.005 * math.exp((BROWNOUT_END - RETURN) / (40 * US)), 40 * US)
     line_case(tmp_path, [vout], [line_step_wave(time_axis(LINE_END, STEP))])
     _, output, _ = run_meas("line_transient", tmp_path)
     found = figures("line_transient", tmp_path)
     assert found["brownout_recovery_us"] == 1000
-    assert "v(vout) over the 15 us before 240 us spreads by" in output
+    assert "v(vout) over the 30 us before 240 us spreads by" in output
 
 
 def test_brownout_fast_tail_reads_its_time(tmp_path):

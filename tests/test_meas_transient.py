@@ -401,15 +401,15 @@ def test_load_step_oscillation_inside_the_band(tmp_path, amplitude, check):
     "slope, notes, span_notes",
     [
         (0.1e3, [], []),
-        (0.4e3, [], ["spreads by 0.004 V", "drifts by -0.002333 V"]),
-        (0.8e3, ["spreads by 0.0016 V"], ["spreads by 0.008 V", "drifts by -0.004667 V"]),
-        (1.5e3, ["spreads by 0.003 V", "drifts by -0.0015 V"], ["spreads by 0.015 V", "drifts by -0.00875 V"]),
+        (0.4e3, [], ["spreads by 0.004 V", "drifts by -0.001333 V"]),
+        (0.8e3, ["spreads by 0.0016 V"], ["spreads by 0.008 V", "drifts by -0.002667 V"]),
+        (1.5e3, ["spreads by 0.003 V", "drifts by -0.0015 V"], ["spreads by 0.015 V", "drifts by -0.005 V"]),
     ],
 )
 def test_load_step_slow_tail(tmp_path, slope, notes, span_notes):
     # A ramp over the last 10 us before the falling edge. The 2 us loaded window spreads by twice its
-    # drift. The 15 us (one tau) before the edge spread by the whole ramp, and their second half sits
-    # 5.83 us of the ramp under their first.
+    # drift. The 30 us (two taus) before the edge spread by the whole ramp, and their second half sits
+    # 3.33 us of the ramp under their first.
     time = time_axis(END, STEP)
     vout = load_step_wave(time)
     tail = (time > FALL - 10 * US) & (time <= FALL)
@@ -417,7 +417,7 @@ def test_load_step_slow_tail(tmp_path, slope, notes, span_notes):
     load_step_case(tmp_path, [vout])
     _, output, _ = run_meas("load_step", tmp_path)
     settling = figures("load_step", tmp_path)["settling_us"]
-    for window, expected_notes in (("vout before t_fall", notes), ("v(vout) over the 15 us before 160 us", span_notes)):
+    for window, expected_notes in (("vout before t_fall", notes), ("v(vout) over the 30 us before 160 us", span_notes)):
         for check in ("spreads by", "drifts by"):
             expected = [note for note in expected_notes if note.startswith(check)]
             assert (f"{window} {check}" in output) == bool(expected)
@@ -434,18 +434,27 @@ def tail_step(time, amplitude, decay):
 
 
 # The loaded window ends 80 us after the rising edge, and its final value must be flat over the
-# 15 us (one tau) before the falling edge, 145..160 us.
+# 30 us (two taus) before the falling edge, 130..160 us.
 SLOW_TAIL = 0.012 * math.exp(22 / 40)
 
 
 def test_load_step_slow_tail_fails(tmp_path):
     # 20.8 mV decaying with 40 us leaves the 12 mV band 22.0 us after the edge. At the falling edge
-    # 2.8 mV of it is left, so the last 2 us alone read 13.7 us; over 15 us it moves 1.28 mV, more
+    # 2.8 mV of it is left, so the last 2 us alone read 13.7 us; over 30 us it moves 3.2 mV, more
     # than a tenth of the band.
     load_step_case(tmp_path, [tail_step(time_axis(END, STEP), SLOW_TAIL, 40 * US)])
     _, output, _ = run_meas("load_step", tmp_path)
     assert figures("load_step", tmp_path)["settling_us"] == 1000
-    assert "v(vout) over the 15 us before 160 us spreads by" in output
+    assert "v(vout) over the 30 us before 160 us spreads by" in output
+
+
+def test_load_step_tail_of_35_us_fails(tmp_path):
+    # 20 mV decaying with 35 us leaves the band 17.9 us after the edge and 2.0 mV at the falling edge.
+    # Over one tau it moved 1.1 mV and read 12.4 us; over two it moves 2.8 mV.
+    load_step_case(tmp_path, [tail_step(time_axis(END, STEP), 0.020, 35 * US)])
+    _, output, _ = run_meas("load_step", tmp_path)
+    assert figures("load_step", tmp_path)["settling_us"] == 1000
+    assert "v(vout) over the 30 us before 160 us spreads by" in output
 
 
 def test_load_step_fast_tail_reads_its_time(tmp_path):
@@ -782,14 +791,14 @@ def test_startup_record_outlasts_the_filter(tmp_path, tau, passes):
         assert "after t_short, less than 5 tau" in fails("startup", tmp_path)
 
 
-# The final value of a start-up record of 200 us must be flat over the 15 us (one tau) before its end,
-# 185..200 us.
+# The final value of a start-up record of 200 us must be flat over the 30 us (two taus) before its end,
+# 170..200 us.
 
 @pytest.mark.parametrize("kind", ["held", "short"])
 def test_startup_slow_tail(tmp_path, kind):
     # A tail decaying with 40 us leaves 5 mV at the end, so the last 5 us alone read the 1% band 14.6 us
-    # early (140.4 against 155.0 us for the held start, 50.4 against 65.0 us for the short). Over 15 us
-    # the tail moves 2.3 mV.
+    # early (140.4 against 155.0 us for the held start, 50.4 against 65.0 us for the short). Over 30 us
+    # the tail moves 5.6 mV.
     time = time_axis(STARTUP_END, step=100e-9)
     waves = startup_waves(time)
     start = {"held": 10e-6, "short": 100e-6}[kind]
@@ -801,7 +810,7 @@ def test_startup_slow_tail(tmp_path, kind):
     found = figures("startup", tmp_path)
     figure = {"held": "held_settling_us", "short": "short_recovery_us"}[kind]
     assert found[figure] == 1000
-    assert "v(vout) over the 15 us before 200 us spreads by" in output
+    assert "v(vout) over the 30 us before 200 us spreads by" in output
     for other in {"settling_us", "held_settling_us", "short_recovery_us"} - {figure}:
         assert found[other] < 100
 

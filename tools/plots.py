@@ -36,7 +36,9 @@ def startup(axes):
             if line.text("kind") != "ramp" or "1e12" not in line.text("file"):
                 continue
             record = line.record("file", "time")
-            axes.plot(record.x * 1e6, record.column("v(vout)"), label=f"{label}, {line.text('file').split('_')[1]} V")
+            state = "reference present" if line.text("reference") == "present" else "from zero"
+            axes.plot(record.x * 1e6, record.column("v(vout)"),
+                      label=f"{label}, {line.text('file').split('_')[1]} V, {state}")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VOUT (V)")
     axes.set_title("Start-up, 10 us input ramp, bleed alone, 100 pF")
