@@ -16,14 +16,14 @@ The run was made with::
 
     signoff run tools/crossings.toml      # also: make crossings
 
-on 2026-12-25 at commit 37233d7, in 9 min 31 s on 8 cores. The drawn core
-(error_amp, pass_stage, feedback_divider) was simulated as its C-only
-extraction and the current reference and gate bias as schematics; signoff's
-table calls such a mixed run "on the schematic". The run ended with::
+on 2026-12-25 at commit c94136f, in 14 min 18 s on 8 cores. The drawn core
+(error_amp, pass_stage, feedback_divider and release_clamp) was simulated as
+its C-only extraction and the current reference and gate bias as schematics;
+signoff's table calls such a mixed run "on the schematic". The run ended with::
 
-    SIGNOFF FAIL crossings (not signed off): 0 passed; failed: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults
+    SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 
-with 10 of its 13 rows met.
+with 11 of its 15 rows met.
 
 The crossings configuration uses the same cells, layouts, ngspice settings and
 benches as the sign-off configuration. It has its own corners and rows, with
@@ -95,32 +95,32 @@ Results
      - status
    * - function
      - -3 to 3 %
-     - -0.348 %
+     - -0.356 %
      - ff_passives_high, 1.2 V range
      - met
    * - accuracy, no mismatch
      - -3 to 3 %
-     - 0.671 %
+     - 0.659 %
      - ff_passives_high, 1.8 V range
      - met
    * - phase_margin
      - at least 45 deg
-     - 54.7 deg
+     - 55.3 deg
      - ss_passives_low, 1.2 V range
      - met
    * - step_undershoot
      - at most 150 mV
-     - 156.3 mV
+     - 156.9 mV
      - ff_passives_high, 1.2 V range
      - missed at 2 of 12
    * - release_peak
      - at most 110 %
-     - 117.4 %
-     - ff_passives_high, 1.2 V range
-     - missed at 6 of 12
+     - 110.4 %
+     - ss_hot, 1.2 V range
+     - missed at 1 of 12
    * - miller_loop
      - at least 45 deg
-     - 58.4 deg
+     - 59.2 deg
      - ss_cold_high, 1.8 V range
      - met
    * - adaptive_loop
@@ -130,14 +130,19 @@ Results
      - met
    * - drive_loop
      - at least 45 deg
-     - 101.3 deg
+     - 102.8 deg
      - ff_passives_high, 1.2 V range
      - met
    * - boost_loop
      - at least 45 deg
-     - 44.97 deg
+     - 47.0 deg
      - ss_hot, 1.2 V range
-     - missed at 1 of 12
+     - met
+   * - clamp_loop
+     - at least 45 deg
+     - -180 deg (the clamp does not convey)
+     - ss_hot, 1.2 V range
+     - missed at 2 of 12
    * - psrr
      - at least 40 dB
      - 42.2 dB
@@ -145,60 +150,81 @@ Results
      - met
    * - startup_settling
      - at most 100 us
-     - 69.3 us
+     - 73.3 us
      - ss_hot, 1.8 V range
      - met
    * - startup_peak
      - at most 110 %
-     - 105.2 %
-     - ff_hot_low, 1.8 V range
+     - 106.3 %
+     - ss_hot, 1.2 V range
      - met
+   * - short_release_peak
+     - at most 110 %
+     - 115.9 %
+     - ff_cold, 1.2 V range
+     - missed at 1 of 12
    * - bias_startup
      - at most 20 us
      - 8.12 us
      - ss_hot
      - met
 
+The start-up rows take every ramp from both starting states (all nodes at zero
+and the reference already present).
+
 Miss: load-step undershoot
 --------------------------
 
 The first cut missed the load-step undershoot at eight of twelve points here
 (306 mV worst). With the class-AB gate drive and its pull-down boost at eight
-times the worst was 140.9 mV (run at commit 21c70ac). The boost now sinks four
+times the worst was 140.9 mV (run at commit 21c70ac). The boost sinks four
 times its excess, for the margin of its own loop (design notes, The pull-down
 boost's own loop), and the undershoot at the hot corners with high passives,
 which carry the largest follower VGS step and the least reference current, is
-156.3 mV at ff_passives_high and 153.4 mV at ss_hot (1.2 V range); the 1.8 V
-range stays under (144.7 and 143.2 mV). A 1 uA boost threshold instead of
-1.5 uA gave 151.6 and 147.2 mV there, and 0.75 uA let the boost convey at
-rest at ff, 125 C, 5.0 V (the output 3 % high at light load). The row stays
-listed in signoff/pending for these corners.
-
-Miss: boost loop
-----------------
-
-With the boost forced past its threshold, its loop reads 44.97 degrees at
-ss_hot (1.2 V range) and 45.6 degrees at ff_passives_high; the other ten
-points read 51 to 69 degrees. It is listed in signoff/pending.
+156.9 mV at ff_passives_high and 154.7 mV at ss_hot (1.2 V range); the 1.8 V
+range stays under (145.2 and 144.3 mV). A 1 uA boost threshold instead of
+1.5 uA gave 151.6 and 147.2 mV there, and 0.75 uA let the boost convey at rest
+at ff, 125 C, 5.0 V. No new attempt was made in this step, and the bleed stays
+10 uA. The row stays listed in signoff/pending for these corners. The boost's
+own loop now reads 47.0 degrees at ss_hot (44.97 before).
 
 Miss: load release peak
 -----------------------
 
-The output's peak after the 1 mA to 10 uA release exceeds 110 % at the hot
-corners: 117.4 % (ff_passives_high), 117.3 % (ss_hot) and 114.5 % (ff_hot_low)
-in the 1.2 V range, and 112.1, 112.1 and 110.1 % in the 1.8 V range. As the
-load falls, the follower's VGS shrinks and VS rises by up to 0.26 V, which
-holds the pass on while the gate climbs. The design notes record the three
-attempts on the gate drive. The row stays in signoff/pending.
+With the release clamp the peak after the 1 mA to 10 uA release is 105.2 to
+109.5 % at eleven points and 110.4 % at ss_hot in the 1.2 V range (117.4 %
+worst before the clamp). ss_hot has the least reference current, so the
+clamp's 5 uA tail is at its smallest and its gain at its lowest. The clamp's
+three attempts are in the design notes under Release clamp. The row stays in
+signoff/pending for that corner.
+
+Miss: clamp loop
+----------------
+
+At ss_hot in the 1.2 V range the clamp's reference 20 mV low leaves it
+conveying 4.6 uA at 2.5 V, under the bench's 5 uA line, so those conditions
+read -180 degrees; at 5.0 V it conveys more and reads 58 to 65 degrees, and
+23 degrees at 100 pF with the boost and drive forced. In the 1.8 V range the
+same forced case reads 39.4 degrees. Near its trip point the clamp carries
+little current, its excess node is slow, and the hold-off on the boost is
+weak. The other ten points read 48 to 80 degrees. Listed in signoff/pending.
+
+Miss: output short release
+--------------------------
+
+Released after 100 us at 5.0 V, the output peaks at 101.5 to 109.0 % at
+eleven points and 115.9 % at ff_cold in the 1.2 V range, where the short draws
+16.5 mA (3.0 to 13.7 mA elsewhere). The design notes record the attempts under
+Output short release. Listed in signoff/pending.
 
 Not run
 -------
 
 - No typical corner. tt belongs to the sign-off run.
 - No mismatch samples, and no temperature sweep within a corner.
-- Only the thirteen rows above are judged. The benches also print load-step
+- Only the fifteen rows above are judged. The benches also print load-step
   settling, ringing, load and line regulation, the reference step and supply
   rejection at 1 MHz. Those figures are in the run folders but gate nothing
   here. The brown-out, SENSE-open and pulse cases are not in this run.
 - The quiescent bench, which no row uses, and the plain-ngspice block benches.
-- The Verilog-A model comparison, which has no model yet.
+- The Verilog-A model comparison.
