@@ -25,8 +25,8 @@ iload x 0 {load}
 * fail too, ngspice ends the operating point with a transient that may not have settled. Each
 * input voltage therefore starts from a settled transient and each load from the solution at the
 * load before, so that op and both ac runs converge at once and on the same point.
-.param seed_x = 0
-.nodeset v(x) = {seed_x}
+.param seed_x = 0 seed_fold = 0
+.nodeset v(x) = {seed_x} v(xdut.xamp.fold) = {seed_fold}
 .include $ROOT/benches/regulator_seeds.spice
 
 .control

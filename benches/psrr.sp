@@ -49,7 +49,7 @@ foreach name vg gate fb iamp igate ibleed slew_down slew_up boost_down boost_hol
   set seed_params = ( $seed_params seed_{$name} )
   set seed_nodes = ( $seed_nodes xdut.{$name} )
 end
-foreach name reference tail fold fold_left mirror cascode_n cascode_p diode_left diode_right source_left source_right
+foreach name reference tail fold_left mirror cascode_n cascode_p diode_left diode_right source_left source_right
   set seed_params = ( $seed_params seed_{$name} )
   set seed_nodes = ( $seed_nodes xdut.xamp.{$name} )
 end

@@ -1,7 +1,9 @@
 * operating point seeds of an oveldo_core instance xdut, set by the deck's control section
+* The amplifier's folding node is left to the decks that want it: a planted short of its
+* output cascode merges it into the output, and a nodeset on a missing node stops ngspice.
 .param seed_vg = 0 seed_gate = 0 seed_fb = 0 seed_iamp = 0
 + seed_igate = 0 seed_ibleed = 0 seed_slew_down = 0 seed_slew_up = 0 seed_boost_down = 0
-+ seed_reference = 0 seed_tail = 0 seed_fold = 0 seed_fold_left = 0 seed_mirror = 0
++ seed_reference = 0 seed_tail = 0 seed_fold_left = 0 seed_mirror = 0
 + seed_cascode_n = 0 seed_cascode_p = 0 seed_diode_left = 0 seed_diode_right = 0 seed_source_left = 0
 + seed_source_right = 0 seed_vs = 0 seed_boost_drain = 0 seed_boost_hold = 0 seed_lift = 0
 + seed_sense_drain = 0 seed_sense = 0 seed_pgate = 0 seed_stack_top = 0 seed_start = 0
@@ -13,7 +15,7 @@
 + v(xdut.fb) = {seed_fb} v(xdut.iamp) = {seed_iamp} v(xdut.igate) = {seed_igate}
 + v(xdut.ibleed) = {seed_ibleed} v(xdut.slew_down) = {seed_slew_down} v(xdut.slew_up) = {seed_slew_up}
 + v(xdut.boost_down) = {seed_boost_down}
-.nodeset v(xdut.xamp.reference) = {seed_reference} v(xdut.xamp.tail) = {seed_tail} v(xdut.xamp.fold) = {seed_fold}
+.nodeset v(xdut.xamp.reference) = {seed_reference} v(xdut.xamp.tail) = {seed_tail}
 + v(xdut.xamp.fold_left) = {seed_fold_left} v(xdut.xamp.mirror) = {seed_mirror} v(xdut.xamp.cascode_n) = {seed_cascode_n}
 + v(xdut.xamp.cascode_p) = {seed_cascode_p} v(xdut.xamp.diode_left) = {seed_diode_left} v(xdut.xamp.diode_right) = {seed_diode_right}
 + v(xdut.xamp.source_left) = {seed_source_left} v(xdut.xamp.source_right) = {seed_source_right}
