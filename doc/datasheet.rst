@@ -28,13 +28,25 @@ capacitor with a 2 kOhm resistor runs from the pass gate to its drain. A copy
 of the pass current raises the amplifier's bias with the load. A class-AB gate
 drive carries the output's slew current into the gate through two 20 pF
 capacitors and common-gate devices, and a pull-down boost joins in past a
-1.5 uA threshold when the output falls fast.
+1.5 uA threshold when the output falls fast. The copy reaches the amplifier's
+bias through a native cascode whose gate is on VOUT, so it is cut off while the
+output is down (a short, or the first microseconds of a start-up).
+
+A release clamp sinks current from VOUT once the output stands about 3 % above
+nominal. It reads the output through a string of its own (1.55 MOhm, with a
+tap at 3/6.18 or 2/6.18 that SEL picks, and speed-up capacitors) against VREF
+with a weak-inversion PMOS pair on a 5 uA tail, and the difference of the
+pair's currents drives a 10 um NMOS sink. In regulation the sink carries well
+under a nanoampere. While the clamp conveys it also shorts the pull-down
+boost's output mirror, so that the boost does not turn the pass back on
+against it.
 
 The feedback divider is six res_high_po units of 25 kOhm. SEL, decoded by two
 inverters on VIN, picks the 3/6 tap for 1.2 V and the 2/6 tap for 1.8 V. A
 1 kOhm tie inside the divider joins SENSE to VOUT. A 10 uA bleed at the output
 keeps the pass conducting at no load. A beta-multiplier current reference with
-its own start-up biases every block.
+its own start-up biases every block. The clamp adds about 4.5 uA to the input
+current at no load.
 
 Pins
 ----
@@ -98,9 +110,16 @@ given under Characteristics). SEL is a static strap, GND
 for 1.2 V and VIN for 1.8 V. A keeper inside the divider is meant to hold an
 open SEL low, but no bench has run with SEL open. VREF should come from the
 chip's reference. Its 9 us filter inside the amplifier sets the soft start, so
-the output rises with the reference filter after the input arrives. No
-capacitor is needed at VOUT. Up to 100 pF of load capacitance keeps the loop
-stable.
+the output rises with the reference filter after the input arrives; where the
+reference is already present when the input ramps, the release clamp holds the
+start-up peak instead. No capacitor is needed at VOUT. Up to 100 pF of load
+capacitance keeps the loop stable.
+
+The release clamp is meant for transients. It is not meant to hold a current
+pushed into VOUT from outside: with the pass turned off and the clamp alone
+holding the output, its loop read only 13 to 45 degrees (design notes, Release
+clamp). Nothing limits the output current in a short; at 5.0 V in the input
+draws up to 14 mA at ss_cold and 16.5 mA at ff, -40 C (Output short below).
 
 To place oveldo in an xschem schematic, add cells to the symbol search path
 and place cells/oveldo.sym. The chip's deck must include cells/oveldo.spice
@@ -109,17 +128,17 @@ and the blocks that it instantiates.
 Characteristics
 ---------------
 
-Every figure below comes from one run of the sign-off::
+Every figure below comes from one run of CI::
 
-    signoff run signoff/oveldo.toml     (clean clone of commit 43921f6, 2026-12-25,
-                                         14 min 45 s on 8 cores, SIGNOFF OPEN)
+    bash .ci/run     (clean clone of commit 25645d6, 2026-12-25, empty HOME,
+                      15 min 28 s on 8 cores; every configuration ended SIGNOFF PASS)
 
-The run simulates the drawn core (error_amp, pass_stage and
-feedback_divider) as its C-only extraction and the current reference and the
+The run simulates the drawn core (error_amp, pass_stage, feedback_divider and
+release_clamp) as its C-only extraction and the current reference and the
 gate bias as schematics. signoff's own table calls such a mixed run "on the
 schematic"; the source column below says "extraction" for it. Rows of the
-model say "model". The run met 26 of its 27 binding items; the miss,
-release_peak, stands on the pending list.
+model say "model". The run met all 30 of its binding rows and caught its three
+planted faults.
 
 Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V for the 1.2 V range and
 3.0 V for the 1.8 V range, -40 C, resistors and capacitors high) and ff_hot
@@ -138,32 +157,32 @@ MIM capacitor.
      - source
    * - output error at tt, 1 ms ramp, then 1 mA
      - ±3 %
-     - -0.138 %
+     - -0.140 %
      - tt, 1.2 V
      - extraction
    * - output error at every corner
      - ±3 %
-     - -0.343 %
+     - -0.350 %
      - ff_hot, 1.2 V
      - extraction
    * - accuracy, 0 to 1 mA, 30 mismatch samples a corner
      - ±3 %
-     - 1.33 %
-     - ff_hot, 1.8 V, sample 8
+     - 1.15 %
+     - ff_hot, 1.8 V, sample 16
      - extraction
    * - load regulation at the minimum input, -40 and 125 C
      - ±1 %
-     - -0.730 %
+     - -0.720 %
      - ff_hot, 1.8 V, 125 C
      - extraction
    * - phase margin, 0 to 1 mA, 10 and 100 pF, -40 and 125 C
      - ≥ 45 deg
-     - 55.1 deg
+     - 55.8 deg
      - ff_hot, 1.2 V, -40 C
      - extraction
    * - load-step undershoot, 10 uA to 1 mA in 1 us, 100 pF
      - ≤ 150 mV
-     - 138.7 mV
+     - 139.8 mV
      - ff_hot, 1.2 V
      - extraction
    * - load-step settling to 1 %
@@ -178,18 +197,18 @@ MIM capacitor.
      - extraction
    * - input current, no load, 3.3 V, tt
      - ≤ 80 uA
-     - 59.3 uA
+     - 63.8 uA
      - tt, 1.8 V
      - extraction
-   * - start-up settling, 10 us input ramp
+   * - start-up settling, 10 us input ramp, from zero and with the reference present
      - ≤ 100 us
      - 59.8 us
      - ss_cold, 1.2 V
      - extraction
-   * - start-up peak
+   * - start-up peak, both starting states
      - ≤ 110 %
-     - 104.7 %
-     - ff_hot, 1.8 V
+     - 106.2 %
+     - ff_hot, 1.2 V
      - extraction
    * - current reference start-up
      - ≤ 20 us
@@ -198,17 +217,17 @@ MIM capacitor.
      - schematic (the reference is not drawn)
    * - model's rejection at 10 kHz less the transistors'
      - ±3 dB
-     - -1.79 dB
-     - tt, 1.2 V
+     - +1.51 dB
+     - tt, 1.8 V
      - model and extraction
    * - line regulation (stretch)
      - ±5 mV/V
-     - -1.12 mV/V
+     - -1.15 mV/V
      - ff_hot, 1.8 V
      - extraction
    * - supply rejection at 1 MHz from 3.0 V (stretch)
      - ≥ 25 dB
-     - 22.7 dB, missed
+     - 22.8 dB, missed
      - ss_cold, 1.2 V
      - extraction
 
@@ -227,47 +246,52 @@ MIM capacitor.
      - extraction
    * - recovery from a 10 us output short
      - ≤ 100 us
-     - 19.5 us
+     - 19.8 us
      - ff_hot, 1.8 V
+     - extraction
+   * - peak after a 100 us output short at 5.0 V, released in 10 ns
+     - ≤ 110 %
+     - 107.7 %
+     - ss_cold, 1.2 V
      - extraction
    * - output change for a 40 mV reference step
      - ±10 %
-     - -0.62 %
+     - -0.63 %
      - ss_cold, 1.2 V
      - extraction
    * - ring-down after a 2 uA load step at 10 uA
      - ≤ 25 %
-     - 1.70 %
+     - 1.69 %
      - ff_hot, 1.8 V
      - extraction
    * - release peak, 1 mA to 10 uA in 1 us, 100 pF
      - ≤ 110 %
-     - 114.5 %, missed
-     - ff_hot, 1.2 V
+     - 108.2 %
+     - ss_cold, 1.2 V
      - extraction
    * - ringing after the 10 uA to 1 mA step
      - ≤ 25 %
-     - 10.2 %
+     - 9.99 %
      - ff_hot, 1.8 V
      - extraction
    * - brown-out peak, 5.0 V to 1.5 V for 50 us
      - ≤ 110 %
-     - 108.9 %
-     - ff_hot, 1.8 V
+     - 105.4 %
+     - ss_cold, 1.8 V
      - extraction
    * - brown-out recovery
      - ≤ 100 us
-     - 23.9 us
+     - 24.1 us
      - ss_cold, 1.8 V
      - extraction
    * - output with SENSE open
      - ±3 %
-     - 1.47 %
+     - 1.46 %
      - ff_hot, 1.8 V
      - extraction
    * - Miller loop margin
      - ≥ 45 deg
-     - 58.4 deg
+     - 59.2 deg
      - ss_cold, 1.8 V
      - extraction
    * - adaptive-bias loop margin
@@ -277,27 +301,37 @@ MIM capacitor.
      - extraction
    * - gate-drive loop margin, drive forced to 10 uA
      - ≥ 45 deg
-     - 105.8 deg
+     - 107.3 deg
      - ff_hot, 1.2 V
      - extraction
    * - the same loop with the pull-down boost conveying
      - ≥ 45 deg
+     - 52.8 deg
+     - ff_hot, 1.2 V
+     - extraction
+   * - release clamp's loop, the clamp conveying, also with the boost forced
+     - ≥ 45 deg
      - 51.1 deg
      - ff_hot, 1.2 V
      - extraction
+   * - release clamp's current in regulation, with mismatch
+     - -10 to 1000 nA
+     - 0.06 nA at most
+     - every condition
+     - extraction
    * - the model's own rejection at 10 kHz, 1 mA
      - ≥ 40 dB
-     - 42.5 dB
+     - 42.3 dB
      - ss_cold, 1.8 V
      - model
    * - 1 mA, 100 ns pulse into 10 pF, lowest (stretch)
      - ≥ 90 %
-     - 66.2 %, missed
+     - 65.0 %, missed
      - ff_hot, 1.2 V
      - extraction
    * - same pulse, highest (stretch)
      - ≤ 110 %
-     - 123.4 %, missed
+     - 122.0 %, missed
      - ff_hot, 1.2 V
      - extraction
    * - line step from the minimum to 5.0 V in 1 us, lowest (stretch)
@@ -307,13 +341,13 @@ MIM capacitor.
      - extraction
    * - same line step, highest (stretch)
      - ≤ 110 %
-     - 104.9 %
+     - 104.1 %
      - tt, 1.2 V
      - extraction
 
-The drawn blocks each have a configuration of their own, whose runs on the
-same clone of commit 43921f6 ended SIGNOFF PASS (DRC, LVS, extraction and one
-row each, on the extraction):
+The drawn blocks each have a configuration of their own, whose runs in the
+same CI run ended SIGNOFF PASS (DRC, LVS, extraction and one row each, on the
+extraction):
 
 .. list-table:: Drawn blocks
    :header-rows: 1
@@ -338,10 +372,37 @@ row each, on the extraction):
      - ±0.1 %
      - -0.0003 %
      - 3 155
+   * - release_clamp
+     - trip point above nominal, where the sink draws 1 uA
+     - 1.3 to 6 %
+     - 2.79 to 3.06 %
+     - 7 714
 
 Area is reported, not bound. The current reference and the gate bias are not
 drawn. No bench measures the ground current under load. It grows with the
 load, because the amplifier's bias follows the pass current.
+
+Release clamp
+~~~~~~~~~~~~~
+
+The clamp trips 2.79 to 3.06 % above nominal on its own extraction (tt,
+ss_cold and ff_hot, both ranges), and in regulation its sink carries at most
+0.06 nA over the dc plateaus at every corner and mismatch sample. After the
+1 mA to 10 uA release into 100 pF the output peaks at 106.4 to 108.2 % (114.5 %
+before the clamp), and a start-up with the reference already present peaks at
+106.2 % (111.9 % before). Its loop, with the clamp conveying on a reference
+20 mV low and the main loop closed, reads 51.1 to 79.9 degrees at 10 and
+100 pF, also with the drive and the boost forced. The clamp adds 4.5 uA to the
+input current at no load (tt, 1.8 V range, 63.8 against 59.3 uA before).
+
+Output short
+~~~~~~~~~~~~
+
+Nothing limits the output current. With the output shorted through 1 Ohm for
+100 us at 5.0 V in, the input draws 8.9 mA at tt, 13.6 mA at ss_cold and
+4.1 mA at ff_hot (at the crossing corners up to 16.5 mA, at ff, -40 C). On the
+release, in 10 ns, the output peaks at 101.0 to 107.7 % at the three corners. A 100 us input ramp to 3.3 V, which the
+startup bench prints without a limit, peaks at 106.2 % (ff_hot, 1.2 V range).
 
 Verilog-A model
 ---------------
@@ -388,50 +449,50 @@ notes. The same run gave:
    * - tt
      - 1.2 V
      - 3.3
-     - 68.57
-     - 66.78
-     - -1.79
-     - 84.2
+     - 67.71
+     - 67.34
+     - -0.37
+     - 84.1
      - 614
    * - tt
      - 1.8 V
      - 3.3
-     - 60.09
-     - 61.63
-     - +1.54
-     - 81.7
+     - 60.08
+     - 61.59
+     - +1.51
+     - 81.8
      - 659
    * - ss_cold
      - 1.2 V
      - 2.5
-     - 42.96
-     - 44.14
-     - +1.18
-     - 77.4
+     - 42.99
+     - 43.94
+     - +0.95
+     - 77.5
      - 695
    * - ss_cold
      - 1.8 V
      - 3.0
-     - 42.23
-     - 42.46
-     - +0.23
+     - 42.34
+     - 42.32
+     - -0.05
      - 85.9
      - 708
    * - ff_hot
      - 1.2 V
      - 5.0
-     - 62.80
-     - 62.37
-     - -0.44
-     - 76.5
+     - 61.96
+     - 61.73
+     - -0.23
+     - 76.6
      - 539
    * - ff_hot
      - 1.8 V
      - 5.0
-     - 60.99
-     - 60.64
-     - -0.35
-     - 85.8
+     - 60.33
+     - 60.21
+     - -0.12
+     - 85.9
      - 594
 
 The model holds for the range, corner and load that it was fitted at, from DC
@@ -439,17 +500,20 @@ to about 1 MHz, with inputs from 0.5 V under the range's minimum, where the
 dropout is measured, to 5.0 V. Its small-signal parameters are frozen at the
 fit's operating point. It leaves out the current reference and its start-up,
 the drive's slewing and the pull-down boost, the adaptive bias's change with
-the load, the amplifier's poles past its second, and temperature. Load steps,
-start-up and brown-outs need the transistors.
+the load, the amplifier's poles past its second, the release clamp (off in
+regulation) and temperature. Load steps, start-up and brown-outs need the
+transistors.
 
 With the planted shorted cascode in error_amp, the same run's fault check
 refitted the model from the faulty blocks. The fitted amplifier gain fell from
-76 to 86 dB to 42 to 51 dB over the corners, the transistors' rejection fell
+77 to 86 dB to 42 to 51 dB over the corners, the transistors' rejection fell
 to 35.9 dB (tt, 1.8 V range) and the model's to 38.9 dB (ss_cold, 1.8 V
 range), so both the psrr row and the model's own row failed. The model's
-error stayed within 2.1 dB except at tt in the 1.8 V range (+10.8 dB), where
-the faulty amplifier no longer holds the operating point that the transistors'
-bench settles in. The check caught its three planted faults.
+error stayed within 2.1 dB except at tt (+10.6 dB) and ff_hot (+6.6 dB) in the
+1.8 V range, where the faulty amplifier no longer holds the operating point
+that the transistors' bench settles in (at ff_hot in the 1.8 V range the
+faulty copy does not power up in the psrr bench). The check caught its three
+planted faults.
 
 Ripple records
 --------------
@@ -458,8 +522,8 @@ Ripple records
 ranges, with a full-wave rectified 50 Hz and 60 Hz input from 0.5 V under the
 range's minimum up to 5.0 V, for 120 ms, 1 mA at nominal output and 100 pF.
 Figures are taken over the last 100 ms. The dropout time is the time that the
-output spends more than 1 % under nominal. The run, on a clean clone of commit
-43921f6 on 2026-12-25, took 1 min 28 s:
+output spends more than 1 % under nominal. The run, at commit bc4ca44 on
+2026-12-25 (the circuit of the CI run above), gave:
 
 .. list-table:: Rectifier ripple on the model, 50 Hz (60 Hz)
    :header-rows: 1
@@ -473,37 +537,37 @@ output spends more than 1 % under nominal. The run, on a clean clone of commit
    * - tt
      - 1.2 V
      - 2.0
-     - 1.14 (1.22)
+     - 1.04 (1.13)
      - 99.92 (99.92)
      - 0 (0)
    * - tt
      - 1.8 V
      - 2.5
-     - 1.51 (1.59)
+     - 1.52 (1.59)
      - 99.91 (99.91)
      - 0 (0)
    * - ss_cold
      - 1.2 V
      - 2.0
-     - 4.00 (3.88)
+     - 3.97 (3.85)
      - 99.72 (99.73)
      - 0 (0)
    * - ss_cold
      - 1.8 V
      - 2.5
-     - 10.49 (13.44)
-     - 99.44 (99.45)
+     - 12.96 (13.17)
+     - 99.44 (99.46)
      - 0 (0)
    * - ff_hot
      - 1.2 V
      - 2.0
-     - 2.22 (2.29)
+     - 2.39 (2.47)
      - 99.88 (99.88)
      - 0 (0)
    * - ff_hot
      - 1.8 V
      - 2.5
-     - 2.06 (2.08)
+     - 2.16 (2.19)
      - 99.87 (99.87)
      - 0 (0)
 
@@ -517,10 +581,10 @@ Plots
 -----
 
 The plots were drawn by tools/plots.py, as committed beside them, from the
-runs of ``make plots`` and ``make ripple`` on a clean clone of commit 43921f6:
-start-up, the load step, rejection and the model's rejection at tt, the loop
-gain at the condition with the least phase margin at ff_hot, and the ripple
-record at ss_cold.
+runs of ``make plots`` and ``make ripple`` at commit bc4ca44: start-up from
+both starting states, the load step, rejection and the model's rejection at
+tt, the loop gain at the condition with the least phase margin at ff_hot, and
+the ripple record at ss_cold.
 
 .. image:: plots/load_step.png
 .. image:: plots/loop.png
@@ -533,17 +597,18 @@ The drawn core, from ``make layout_plots``:
 .. image:: plots/error_amp_layout.png
 .. image:: plots/pass_stage_layout.png
 .. image:: plots/feedback_divider_layout.png
+.. image:: plots/release_clamp_layout.png
 
 Pending
 -------
 
 These stand on the pending list (signoff/pending), which CI prints:
 
-* The release peak after a 1 mA to 10 uA step reaches 114.5 % at ff_hot in
-  the 1.2 V range against 110 %. Three attempts are recorded in the design
-  notes.
-* At the crossing corners (``make crossings``, written up under Crossing corners) the
-  release peak reaches 117.4 %, the step undershoot 156.3 mV in the 1.2 V
-  range, and the boost's loop 44.97 deg at ss_hot.
+* At the crossing corners (``make crossings``, written up under Crossing
+  corners, run at commit c94136f) the step undershoot reaches 156.9 mV in the
+  1.2 V range, the release peak 110.4 % at ss_hot, the short release 115.9 %
+  at ff_cold, and the clamp's loop falls short at ss_hot, where the clamp
+  conveys little.
 * Stretch rows: rejection at 1 MHz, the 100 ns load pulse and the 1 us line
   step's dip miss their limits.
+* No output noise bench and no power-down case yet.

@@ -716,3 +716,16 @@ already charged the amplifier's 10 pF reference filter, the 10 us ramp to
 3.3 V peaked at 111.9 % at ff_hot (1.2 V range). The filter was the only soft
 start, and it worked only when it started empty. With the clamp the same ramp
 peaks at 105.7 %, and the startup bench runs every ramp from both states.
+
+Seeds and the planted cascode short
+-----------------------------------
+
+With the release clamp and the gated adaptive copy in place, the psrr bench
+fell back on ngspice's transient for its operating points at ss_cold, so it
+took the loop bench's seeds from a shared list. CI then caught no failure
+from the planted short of the amplifier's output cascode: in the faulty copy
+the amplifier's folding node merges into its output, the seed on the missing
+node stopped ngspice with a nodeset syntax error, and a crashed row is no
+catch. The shared list leaves the folding node out, the loop bench seeds it
+itself (no fault aims at that bench), and psrr converges by Newton without it
+at tt and ss_cold.
