@@ -19,12 +19,14 @@ rstrap_low sel 0 {sel > 0.5 ? 1e12 : 1}
 * the drive carry {force} more than their standing current, as there, and the boost's
 * common-gate device {boost_force} more, about its current while VOUT falls at 0.25 V/us
 * into its 10 pF: past the 1.5 uA threshold, so the boost conveys.
+.include cells/oveldo.spice
 xbias vdd 0 iamp igate ibleed bias_reference
 xgatebias vdd vout vg igate 0 gate_bias
 xamp vdd 0 fb vref gate iamp error_amp
 xpass vdd vg gate vout vout vout x_boost slew_down slew_up boost_down boost_hold ibleed iamp 0 pass_stage
 xdivider vout vout fb sel vdd 0 feedback_divider
 xclamp vdd vout vout vref sel ibleed boost_hold 0 release_clamp
+xroutes fb gate vg iamp vout ibleed boost_hold 0 oveldo_routes
 vprobe_boost x_boost vout dc 0 ac {tv}
 iprobe_boost 0 x_boost dc 0 ac {ti}
 iforce_down slew_down 0 {force}

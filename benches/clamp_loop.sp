@@ -15,6 +15,7 @@ rstrap_low sel 0 {sel > 0.5 ? 1e12 : 1}
 * One regulator built from the blocks as oveldo_core builds it. The clamp reads its own
 * reference, {offset} under 0.6 V, so it conveys some tens of uA with the output in
 * regulation, and its sink is apart from VOUT for the probe.
+.include cells/oveldo.spice
 vclamp_reference clamp_reference_source 0 {0.6 - offset}
 rclamp_reference clamp_reference_source clamp_reference 10k
 xbias vdd 0 iamp igate ibleed bias_reference
@@ -23,6 +24,7 @@ xamp vdd 0 fb vref gate iamp error_amp
 xpass vdd vg gate vout vout vout vout slew_down slew_up boost_down boost_hold ibleed iamp 0 pass_stage
 xdivider vout vout fb sel vdd 0 feedback_divider
 xclamp vdd vout x_clamp clamp_reference sel ibleed boost_hold 0 release_clamp
+xroutes fb gate vg iamp vout ibleed boost_hold 0 oveldo_routes
 vprobe_clamp x_clamp vout dc 0 ac {tv}
 iprobe_clamp 0 x_clamp dc 0 ac {ti}
 xcload vout 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}

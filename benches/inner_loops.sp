@@ -8,7 +8,8 @@ vsupply supply 0 {vin_level}
 vreference reference 0 0.6
 
 * Three regulators, each with one loop opened where oveldo_core joins the ports of its
-* blocks. Each is built from the blocks as oveldo_core builds it.
+* blocks. Each is built from the blocks as oveldo_core builds it, with its route loads.
+.include cells/oveldo.spice
 
 * Miller loop: the capacitor's drain end apart from the pass drain
 rsupply_m supply vdd_m 1
@@ -21,6 +22,7 @@ xamp_m vdd_m 0 fb_m vref_m gate_m iamp_m error_amp
 xpass_m vdd_m vg_m gate_m vout_m x_miller vout_m vout_m slew_down_m slew_up_m boost_down_m boost_hold_m ibleed_m iamp_m 0 pass_stage
 xdivider_m vout_m vout_m fb_m sel_m vdd_m 0 feedback_divider
 xclamp_m vdd_m vout_m vout_m vref_m sel_m ibleed_m boost_hold_m 0 release_clamp
+xroutes_m fb_m gate_m vg_m iamp_m vout_m ibleed_m boost_hold_m 0 oveldo_routes
 vprobe_miller x_miller vout_m dc 0 ac {tv}
 iprobe_miller 0 x_miller dc 0 ac {ti}
 xcload_m vout_m 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
@@ -37,6 +39,7 @@ xamp_a vdd_a 0 fb_a vref_a gate_a x_adaptive error_amp
 xpass_a vdd_a vg_a gate_a vout_a vout_a vout_a vout_a slew_down_a slew_up_a boost_down_a boost_hold_a ibleed_a adapt_a 0 pass_stage
 xdivider_a vout_a vout_a fb_a sel_a vdd_a 0 feedback_divider
 xclamp_a vdd_a vout_a vout_a vref_a sel_a ibleed_a boost_hold_a 0 release_clamp
+xroutes_a fb_a gate_a vg_a x_adaptive vout_a ibleed_a boost_hold_a 0 oveldo_routes
 vprobe_adaptive x_adaptive adapt_a dc 0 ac {tv}
 iprobe_adaptive 0 x_adaptive dc 0 ac {ti}
 xcload_a vout_a 0 sky130_fd_pr__cap_mim_m3_1 w={cload_side} l={cload_side}
@@ -56,6 +59,7 @@ xamp_d vdd_d 0 fb_d vref_d gate_d iamp_d error_amp
 xpass_d vdd_d vg_d gate_d vout_d vout_d vout_d x_drive slew_down_d slew_up_d boost_down_d boost_hold_d ibleed_d iamp_d 0 pass_stage
 xdivider_d vout_d vout_d fb_d sel_d vdd_d 0 feedback_divider
 xclamp_d vdd_d vout_d vout_d vref_d sel_d ibleed_d boost_hold_d 0 release_clamp
+xroutes_d fb_d gate_d vg_d iamp_d vout_d ibleed_d boost_hold_d 0 oveldo_routes
 vprobe_drive x_drive vout_d dc 0 ac {tv}
 iprobe_drive 0 x_drive dc 0 ac {ti}
 iforce_down slew_down_d 0 {force}

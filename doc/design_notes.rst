@@ -720,12 +720,39 @@ peaks at 105.7 %, and the startup bench runs every ramp from both states.
 Seeds and the planted cascode short
 -----------------------------------
 
-With the release clamp and the gated adaptive copy in place, the psrr bench
-fell back on ngspice's transient for its operating points at ss_cold, so it
-took the loop bench's seeds from a shared list. CI then caught no failure
+With the release clamp and the gated adaptive copy in place, the loop
+benches' seed lists still named the boost mirror by its inner net, which had
+become the pass stage's port BOOST_HOLD, and left the clamp's nets and the
+copy's gated node unseeded; they now seed the joined net and those nodes. The
+psrr bench fell back on ngspice's transient for its operating points at
+ss_cold, so it took the loop bench's seeds from a shared list. CI then caught no failure
 from the planted short of the amplifier's output cascode: in the faulty copy
 the amplifier's folding node merges into its output, the seed on the missing
 node stopped ngspice with a nodeset syntax error, and a crashed row is no
 catch. The shared list leaves the folding node out, the loop bench seeds it
 itself (no fault aims at that bench), and psrr converges by Newton without it
 at tt and ss_cold.
+
+Settling over one tau
+---------------------
+
+The settling figures first needed the values flat over one ``tau`` before the
+window's end. A known-answer record with a 20 mV tail of 35 us after the load
+step still passed that check and read 12.4 us of settling against a true
+17.9 us. Cause: a tail slower than ``tau`` moves too little within one ``tau``
+to fail the flatness bound. Fix: the span is two ``tau`` (Bench data,
+settling), and the unit test with that tail fails on the old span.
+
+Route loads in the loop benches built from blocks
+-------------------------------------------------
+
+inner_loops, boost_loop and clamp_loop build the regulator from its blocks so
+that they can open a loop where oveldo_core joins two blocks, and said they
+built it as oveldo_core does. They left out oveldo_core's estimated route
+loads (20 to 50 fF on FB, GATE, VG, IAMP, VOUT, IBLEED and the boost's hold
+net), which every schematic run is meant to carry. Cause: the loads were loose
+capacitors inside oveldo_core, which those decks cannot place. Fix: the loads
+are one subcircuit, oveldo_routes, placed by oveldo_core and by the three
+decks. At tt (signoff sim, both ranges) the margins moved by at most
+0.48 degrees against the CI run of commit dc3cbd6, the largest boost_loop in
+the 1.2 V range, 57.64 to 57.16 degrees.

@@ -285,7 +285,10 @@ locked limits it includes).
    * - P5
      - The extraction leaves out the wires between drawn blocks.
      - serious
-     - oveldo_core keeps estimated loads on FB, GATE, VG, IAMP and VOUT.
+     - oveldo_core keeps estimated loads on FB, GATE, VG, IAMP, VOUT, IBLEED
+       and the boost's hold net in one subcircuit, oveldo_routes, which the
+       benches that build the regulator from its blocks to open a loop
+       (inner_loops, boost_loop, clamp_loop) place as well.
      - every row of the sign-off configuration
    * - R28
      - The load release (1 mA to 10 uA in 1 us into 100 pF) peaked at 114.5 %
@@ -311,8 +314,8 @@ locked limits it includes).
        final value and a cut record.
      - serious (verification)
      - Inner loops fail where T at the lowest frequency is 1 or more and not
-       positive and real; settling needs the values flat over the last tau
-       before the window's end; every manifest line gives its record's stop,
+       positive and real; settling needs the values flat over the last two
+       taus before the window's end; every manifest line gives its record's stop,
        and a short or cut record fails; bias_start reads a 20 us final window.
      - unit tests in tests/test_meas_*.py, each failing on the old code
    * - R31

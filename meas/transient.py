@@ -406,8 +406,6 @@ def short_release_figures(line, trace, nominal, notes):
 def startup(manifest, report):
     kinds = {"ramp": [], "held": [], "short": [], "slow_ramp": [], "short_release": []}
     peaks = []
-    slow_peaks = []
-    release_peaks = []
     short_currents = []
     for line in manifest.lines:
         kind = line.choice("kind", tuple(kinds))
@@ -417,7 +415,6 @@ def startup(manifest, report):
         if kind == "short_release":
             peak, current = short_release_figures(line, trace, nominal, notes)
             kinds[kind].append(peak)
-            release_peaks.append(peak)
             short_currents.append(current)
             values = [f"peak after release {peak:.4g} % of nominal", f"input during the short {current:.4g} mA"]
             report.info(summary(line, ["kind", "file"], values, notes))
@@ -430,7 +427,6 @@ def startup(manifest, report):
         if kind == "slow_ramp":
             peak = FAILED_HIGH if dead else float(trace.values.max()) / nominal * 100
             kinds[kind].append(peak)
-            slow_peaks.append(peak)
             report.info(summary(line, ["kind", "reference", "file"], [f"peak {peak:.4g} % of nominal"], notes))
             continue
         settling = FAILED_SETTLING_US if dead else trace.settle(event, trace.end, final, 0.01, FINAL_HOLD, notes)
@@ -451,8 +447,8 @@ def startup(manifest, report):
     report.figure("peak_pct", max(peaks))
     report.figure("held_settling_us", max(kinds["held"]))
     report.figure("short_recovery_us", max(kinds["short"]))
-    report.figure("slow_ramp_peak_pct", max(slow_peaks))
-    report.figure("short_release_peak_pct", max(release_peaks))
+    report.figure("slow_ramp_peak_pct", max(kinds["slow_ramp"]))
+    report.figure("short_release_peak_pct", max(kinds["short_release"]))
     report.figure("short_input_ma", max(short_currents))
 
 
