@@ -172,6 +172,22 @@ Results
 The start-up rows take every ramp from both starting states (all nodes at zero
 and the reference already present).
 
+Rerun of the three loop benches
+-------------------------------
+
+After the route loads joined the benches that build the regulator from its
+blocks (design notes, Route loads in the loop benches built from blocks),
+those three benches alone were run again at the six corners::
+
+    signoff sim tools/crossings.toml boost_loop clamp_loop inner_loops
+
+on 2026-12-25 on the tree of commit 357d952, in 4 min 31 s on 8 cores. Their
+worst values, against the table above: miller_loop 59.8 deg (ss_cold_high,
+1.8 V range), adaptive_loop 180 deg (no crossing) at every point, drive_loop
+102.7 deg (ff_passives_high, 1.2 V range), boost_loop 46.7 deg (ss_hot, 1.2 V
+range), and clamp_loop missed at the same 2 of 12 points (below). The other
+benches are unchanged since commit c94136f and were not run again.
+
 Miss: load-step undershoot
 --------------------------
 
@@ -186,7 +202,8 @@ range stays under (145.2 and 144.3 mV). A 1 uA boost threshold instead of
 1.5 uA gave 151.6 and 147.2 mV there, and 0.75 uA let the boost convey at rest
 at ff, 125 C, 5.0 V. No new attempt was made in this step, and the bleed stays
 10 uA. The row stays listed in signoff/pending for these corners. The boost's
-own loop now reads 47.0 degrees at ss_hot (44.97 before).
+own loop now reads 47.0 degrees at ss_hot (44.97 before), and 46.7 degrees in
+the rerun with the route loads.
 
 Miss: load release peak
 -----------------------
@@ -207,7 +224,10 @@ read -180 degrees; at 5.0 V it conveys more and reads 58 to 65 degrees, and
 23 degrees at 100 pF with the boost and drive forced. In the 1.8 V range the
 same forced case reads 39.4 degrees. Near its trip point the clamp carries
 little current, its excess node is slow, and the hold-off on the boost is
-weak. The other ten points read 48 to 80 degrees. Listed in signoff/pending.
+weak. The other ten points read 48 to 80 degrees. In the rerun with the route
+loads the clamp conveys 4.63 uA at 2.5 V, the forced cases read 23.0 and
+38.3 degrees and the other ten points 48.2 to 79.7 degrees. Listed in
+signoff/pending.
 
 Miss: output short release
 --------------------------

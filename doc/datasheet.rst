@@ -105,7 +105,7 @@ Usage
 
 Tie SENSE to VOUT at the load, so that the divider senses the voltage that the
 load sees. Left open, the 1 kOhm tie keeps the divider on VOUT, and the output
-then stays within 1.5 % of nominal (row sense_open, in the run of commit 43921f6
+then stays within 1.5 % of nominal (row sense_open, in the run
 given under Characteristics). SEL is a static strap, GND
 for 1.2 V and VIN for 1.8 V. A keeper inside the divider is meant to hold an
 open SEL low, but no bench has run with SEL open. VREF should come from the

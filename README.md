@@ -101,7 +101,7 @@ Drawn blocks, each from its own configuration's `signoff run` in the same CI run
 
 CI's time goes mostly to the spec group of signoff/oveldo.toml. In the run of commit 2d7864b (the same circuit and benches but for the supply-rejection deck's seeds) its ngspice runs took about 5 500 core-seconds in 13.5 minutes: dc with its mismatch samples 1 524 s, startup 1 152 s (its longest run 4.5 minutes, at ss_cold), load_step 542 s, inner_loops 525 s, line_transient 471 s, loop 388 s, clamp_loop 383 s, and less for the rest. The clamp_loop bench and the startup bench's new cases were the additions of this step; the seeded operating points took the loop bench from 503 to 388 s.
 
-The crossing corners (`make crossings`, doc/crossings.rst) ran at commit c94136f, the same circuit, with the drawn core extracted. They miss the load-step undershoot at ff_passives_high and ss_hot in the 1.2 V range (156.9 mV worst), the release peak at ss_hot (110.4 %), the clamp's loop at ss_hot (the clamp under its 5 uA line at 2.5 V, 23 deg with the boost forced at 5.0 V) and the short release at ff_cold (115.9 %); the boost's loop now holds (47.0 deg worst). The open items, with their reasons, are in [signoff/pending](signoff/pending), which CI prints.
+The crossing corners (`make crossings`, doc/crossings.rst) ran at commit c94136f, the same circuit, with the drawn core extracted. They miss the load-step undershoot at ff_passives_high and ss_hot in the 1.2 V range (156.9 mV worst), the release peak at ss_hot (110.4 %), the clamp's loop at ss_hot (the clamp under its 5 uA line at 2.5 V, 23 deg with the boost forced at 5.0 V) and the short release at ff_cold (115.9 %); the boost's loop now holds (47.0 deg worst). The three loop benches alone ran again at those corners on the tree of commit 357d952, after the route loads joined them: the boost's loop reads 46.7 deg worst and the clamp's loop misses at the same two points (38.3 deg in the 1.8 V range). The open items, with their reasons, are in [signoff/pending](signoff/pending), which CI prints.
 
 The long rectifier-ripple records (`make ripple`, not part of CI) ran on the model fitted at tt, ss_cold and ff_hot, at commit bc4ca44 (the same circuit): a full-wave rectified 50 Hz and 60 Hz input from 0.5 V under the range's minimum to 5.0 V for 120 ms, 1 mA, 100 pF. The output never left regulation (no time more than 1 % under nominal), and the worst ripple was 13.2 mV at 60 Hz at ss_cold in the 1.8 V range. The datasheet gives every corner.
 
