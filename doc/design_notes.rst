@@ -756,3 +756,15 @@ are one subcircuit, oveldo_routes, placed by oveldo_core and by the three
 decks. At tt (signoff sim, both ranges) the margins moved by at most
 0.48 degrees against the CI run of commit dc3cbd6, the largest boost_loop in
 the 1.2 V range, 57.64 to 57.16 degrees.
+
+Clamp trip bench below the 1.8 V range's input
+----------------------------------------------
+
+The release clamp's own configuration ran its trip-point bench from the
+corner's single input, so at ss_cold the 1.8 V range ran at 2.5 V, under that
+range's 3.0 V minimum. Cause: the block configuration had no input for the
+1.8 V range, as the regulator's has. Fix: its corners give the 1.8 V range's
+input as the regulator's do, and the deck takes it in that range. At ss_cold
+in the 1.8 V range the trip point reads 3.05 % at 3.0 V (signoff sim of the
+clamp_trip bench at the three corners), and the six values stay 2.79 to
+3.06 %.

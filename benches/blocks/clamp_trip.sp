@@ -2,9 +2,12 @@
 .csparam sel_value = {sel}
 .param nominal = {sel > 0.5 ? 1.8 : 1.2}
 .csparam nominal_value = {nominal}
+* the corner's input, at least the range's minimum (3.0 V in the 1.8 V range)
+.param vin_low_range = {vdd}
+.param vin_level = {sel > 0.5 ? vin_1v8 : vin_low_range}
 
 * supply, strap, reference and hold-off
-vsupply vin 0 {vdd}
+vsupply vin 0 {vin_level}
 rstrap_high vin selpin {sel > 0.5 ? 1 : 1e12}
 rstrap_low selpin 0 {sel > 0.5 ? 1e12 : 1}
 vreference reference 0 0.6
