@@ -130,8 +130,8 @@ Characteristics
 
 Every figure below comes from one run of CI::
 
-    bash .ci/run     (clean clone of commit 25645d6, 2026-12-25, empty HOME,
-                      15 min 28 s on 8 cores; every configuration ended SIGNOFF PASS)
+    bash .ci/run     (clean clone of commit 800c8f2, 2026-12-25, empty HOME,
+                      15 min 34 s on 8 cores; every configuration ended SIGNOFF PASS)
 
 The run simulates the drawn core (error_amp, pass_stage, feedback_divider and
 release_clamp) as its C-only extraction and the current reference and the
@@ -291,7 +291,7 @@ MIM capacitor.
      - extraction
    * - Miller loop margin
      - ≥ 45 deg
-     - 59.2 deg
+     - 59.8 deg
      - ss_cold, 1.8 V
      - extraction
    * - adaptive-bias loop margin
@@ -301,17 +301,17 @@ MIM capacitor.
      - extraction
    * - gate-drive loop margin, drive forced to 10 uA
      - ≥ 45 deg
-     - 107.3 deg
+     - 107.1 deg
      - ff_hot, 1.2 V
      - extraction
    * - the same loop with the pull-down boost conveying
      - ≥ 45 deg
-     - 52.8 deg
+     - 52.5 deg
      - ff_hot, 1.2 V
      - extraction
    * - release clamp's loop, the clamp conveying, also with the boost forced
      - ≥ 45 deg
-     - 51.1 deg
+     - 51.0 deg
      - ff_hot, 1.2 V
      - extraction
    * - release clamp's current in regulation, with mismatch
@@ -391,7 +391,7 @@ ss_cold and ff_hot, both ranges), and in regulation its sink carries at most
 1 mA to 10 uA release into 100 pF the output peaks at 106.4 to 108.2 % (114.5 %
 before the clamp), and a start-up with the reference already present peaks at
 106.2 % (111.9 % before). Its loop, with the clamp conveying on a reference
-20 mV low and the main loop closed, reads 51.1 to 79.9 degrees at 10 and
+20 mV low and the main loop closed, reads 51.0 to 79.7 degrees at 10 and
 100 pF, also with the drive and the boost forced. The clamp adds 4.5 uA to the
 input current at no load (tt, 1.8 V range, 63.8 against 59.3 uA before).
 

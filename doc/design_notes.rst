@@ -755,7 +755,9 @@ capacitors inside oveldo_core, which those decks cannot place. Fix: the loads
 are one subcircuit, oveldo_routes, placed by oveldo_core and by the three
 decks. At tt (signoff sim, both ranges) the margins moved by at most
 0.48 degrees against the CI run of commit dc3cbd6, the largest boost_loop in
-the 1.2 V range, 57.64 to 57.16 degrees.
+the 1.2 V range, 57.64 to 57.16 degrees. In the CI run of commit 800c8f2 the
+24 loop figures at the three corners moved by at most 0.61 degrees (boost_loop
+at ss_cold in the 1.2 V range, 63.85 to 63.24), and no other figure moved.
 
 Clamp trip bench below the 1.8 V range's input
 ----------------------------------------------

@@ -30,7 +30,7 @@ IBLEED                              │                    ▲          copy of 
                            holds the boost off (BOOST_HOLD) while it conveys
 ```
 
-Areas come from each block's own `signoff run` on a clean clone of commit 25645d6.
+Areas come from each block's own `signoff run` on a clean clone of commit 800c8f2.
 
 | block | drawn | area (um²) |
 |---|---|---|
@@ -42,7 +42,7 @@ Areas come from each block's own `signoff run` on a clean clone of commit 25645d
 
 ## Results
 
-Every figure below comes from `.ci/run` (`make check`) on a clean clone of commit 25645d6 on 2026-12-25, with ../shared beside it and an empty HOME, which exited 0 in 15 min 28 s on 8 cores; `signoff run` ended SIGNOFF PASS for signoff/oveldo.toml and for each drawn block's configuration. The drawn core (error_amp, pass_stage, feedback_divider, release_clamp) is simulated as its C-only extraction and the current reference and gate bias as schematics; signoff's own table calls such a mixed run "on the schematic". Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V / 3.0 V, -40 C, passives high) and ff_hot (ff, 5.0 V, 125 C, passives low), and each bench also runs at the range's minimum input and at 5.0 V. Worst values are over both ranges. The run met all 30 of its binding rows; only the stretch rows below miss, and they gate nothing. Its fault check caught the three planted faults of the configuration. The drawn blocks' figures come from their own configurations in the same run (extraction), each ended SIGNOFF PASS (DRC, LVS, extraction, one row each, and the planted layout fault of error_amp, feedback_divider and release_clamp). The source of each figure is the extraction, except the current reference's start-up (schematic) and the model's rows (the model, and the model against the extraction).
+Every figure below comes from `.ci/run` (`make check`) on a clean clone of commit 800c8f2 on 2026-12-25, with ../shared beside it and an empty HOME, which exited 0 in 15 min 34 s (934 s) on 8 cores; `signoff run` ended SIGNOFF PASS for signoff/oveldo.toml and for each drawn block's configuration. The drawn core (error_amp, pass_stage, feedback_divider, release_clamp) is simulated as its C-only extraction and the current reference and gate bias as schematics; signoff's own table calls such a mixed run "on the schematic". Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V / 3.0 V, -40 C, passives high) and ff_hot (ff, 5.0 V, 125 C, passives low), and each bench also runs at the range's minimum input and at 5.0 V. Worst values are over both ranges. The run met all 30 of its binding rows; only the stretch rows below miss, and they gate nothing. Its fault check caught the three planted faults of the configuration. The drawn blocks' figures come from their own configurations in the same run (extraction), each ended SIGNOFF PASS (DRC, LVS, extraction, one row each, and the planted layout fault of error_amp, feedback_divider and release_clamp). The source of each figure is the extraction, except the current reference's start-up (schematic) and the model's rows (the model, and the model against the extraction).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
@@ -76,11 +76,11 @@ Rows of the project, from the design review, in the same run:
 | brown-out peak, 5.0 V to 1.5 V for 50 us | ≤ 110 % | 105.4 % | ss_cold, 1.8 V | met |
 | brown-out recovery | ≤ 100 us | 24.1 us | ss_cold, 1.8 V | met |
 | output with SENSE open | ±3 % | 1.46 % | ff_hot, 1.8 V | met |
-| Miller loop margin | ≥ 45 deg | 59.2 deg | ss_cold, 1.8 V | met |
+| Miller loop margin | ≥ 45 deg | 59.8 deg | ss_cold, 1.8 V | met |
 | adaptive-bias loop margin | ≥ 45 deg | 180 deg (no crossing) | every condition | met |
-| gate-drive loop margin, drive forced to 10 uA | ≥ 45 deg | 107.3 deg | ff_hot, 1.2 V | met |
-| same loop with the pull-down boost forced past its threshold | ≥ 45 deg | 52.8 deg | ff_hot, 1.2 V | met |
-| release clamp's loop, clamp conveying, also with the boost forced | ≥ 45 deg | 51.1 deg | ff_hot, 1.2 V | met |
+| gate-drive loop margin, drive forced to 10 uA | ≥ 45 deg | 107.1 deg | ff_hot, 1.2 V | met |
+| same loop with the pull-down boost forced past its threshold | ≥ 45 deg | 52.5 deg | ff_hot, 1.2 V | met |
+| release clamp's loop, clamp conveying, also with the boost forced | ≥ 45 deg | 51.0 deg | ff_hot, 1.2 V | met |
 | release clamp's current in regulation, with mismatch | -10 to 1000 nA | 0.06 nA at most | every condition | met |
 | the model's own rejection at 10 kHz, 1 mA | ≥ 40 dB | 42.3 dB | ss_cold, 1.8 V | met |
 | 1 mA, 100 ns pulse into 10 pF, lowest (stretch) | ≥ 90 % | 65.0 % | ff_hot, 1.2 V | missed |
