@@ -334,7 +334,8 @@ MIM capacitor.
      - 122.0 %, missed
      - ff_hot, 1.2 V
      - extraction
-   * - line step from the minimum to 5.0 V in 1 us, lowest (stretch)
+   * - line step from the minimum to 5.0 V and back in 1 us, lowest (stretch):
+       the dip comes on the return to the minimum at no load
      - ≥ 90 %
      - 82.8 %, missed
      - ss_cold, 1.2 V
@@ -344,6 +345,13 @@ MIM capacitor.
      - 104.1 %
      - tt, 1.2 V
      - extraction
+
+The line step's lowest output comes on the return from 5.0 V to the range's
+minimum, not on the rising step. A run of the line_transient bench alone at
+ss_cold in the 1.2 V range (``signoff sim signoff/oveldo.toml line_transient
+--corner ss_cold --at sel=0``, commit 1305d97, 2026-12-26) gave 82.80 % at no
+load 2.5 us after the return edge began, and 96.00 % with 1 mA; over the
+rising step the output stayed at or above 99.87 % of nominal.
 
 The drawn blocks each have a configuration of their own, whose runs in the
 same CI run ended SIGNOFF PASS (DRC, LVS, extraction and one row each, on the
@@ -445,7 +453,7 @@ notes. The same run gave:
      - model (dB)
      - error (dB)
      - amplifier gain (dB)
-     - dropout at 1 mA (mV)
+     - dropout at 1 mA, dropout deck (mV)
    * - tt
      - 1.2 V
      - 3.3
@@ -495,14 +503,26 @@ notes. The same run gave:
      - 85.9
      - 594
 
+The dropout column is the dropout deck's figure, taken with the gate held at
+the amplifier's lowest output (bench data notes). It understates the whole
+regulator's dropout at ss_cold in the 1.2 V range. There the regulate bench
+with a steady input and 1 mA (``signoff sim signoff/oveldo.toml regulate
+--corner ss_cold --at sel=0 --at vdd=2.0,2.1,2.2,2.3,2.4,2.5``, commit
+1305d97, 2026-12-26) held the output 0.12 to 0.33 % under nominal from 2.5 V
+down to 2.1 V in, and 1.39 % under at 2.0 V, where the input stands 0.82 V
+over the output.
+
 The model holds for the range, corner and load that it was fitted at, from DC
-to about 1 MHz, with inputs from 0.5 V under the range's minimum, where the
-dropout is measured, to 5.0 V. Its small-signal parameters are frozen at the
-fit's operating point. It leaves out the current reference and its start-up,
-the drive's slewing and the pull-down boost, the adaptive bias's change with
-the load, the amplifier's poles past its second, the release clamp (off in
-regulation) and temperature. Load steps, start-up and brown-outs need the
-transistors.
+to about 1 MHz, with inputs from the range's minimum to 5.0 V. Its dropout
+limit is fitted 0.5 V under the minimum, but below the minimum the model is
+not borne out at ss_cold in the 1.2 V range, where the transistors leave
+regulation at 2.0 V in (the run above) and the model's ripple record, whose
+valleys reach 2.0 V, does not (Ripple records). Its small-signal parameters
+are frozen at the fit's operating point. It leaves out the current reference
+and its start-up, the drive's slewing and the pull-down boost, the adaptive
+bias's change with the load, the amplifier's poles past its second, the
+release clamp (off in regulation) and temperature. Load steps, start-up and
+brown-outs need the transistors.
 
 With the planted shorted cascode in error_amp, the same run's fault check
 refitted the model from the faulty blocks. The fitted amplifier gain fell from
@@ -518,9 +538,11 @@ planted faults.
 Ripple records
 --------------
 
-``make ripple`` runs the model, fitted at tt, ss_cold and ff_hot in both
-ranges, with a full-wave rectified 50 Hz and 60 Hz input from 0.5 V under the
-range's minimum up to 5.0 V, for 120 ms, 1 mA at nominal output and 100 pF.
+These records come from the model alone; the rectified input was not run on
+the transistors. ``make ripple`` runs the model, fitted at tt, ss_cold and
+ff_hot in both ranges, with a full-wave rectified 50 Hz and 60 Hz input from
+0.5 V under the range's minimum up to 5.0 V, for 120 ms, 1 mA at nominal
+output and 100 pF.
 Figures are taken over the last 100 ms. The dropout time is the time that the
 output spends more than 1 % under nominal. The run, at commit bc4ca44 on
 2026-12-25 (the circuit of the CI run above), gave:
@@ -571,11 +593,20 @@ output spends more than 1 % under nominal. The run, at commit bc4ca44 on
      - 99.87 (99.87)
      - 0 (0)
 
-The output never left regulation, and its dips come at the valleys, where VG
-rides on the input. The deepest, at ss_cold in the 1.8 V range, is 10 mV:
-there the dropout at 1 mA (708 mV) leaves the 2.5 V valley only 8 mV short of
-the 1.8 V output. No record with a deeper valley was run, because the model is
-not fitted below the dropout bench's input.
+On the model the output never left regulation, and its dips come at the
+valleys, where VG rides on the input. The deepest, at ss_cold in the 1.8 V
+range, is 10 mV: there the dropout deck's figure at 1 mA (708 mV) leaves the
+2.5 V valley only 8 mV short of the 1.8 V output. No record with a deeper
+valley was run, because the model is not fitted below the dropout bench's
+input.
+
+The transistors do not bear out the 1.2 V range's record at ss_cold: there a
+steady input at the records' 2.0 V valley takes the output out of regulation
+at 1 mA (the regulate run under Verilog-A model). The rectified input was not
+run on the transistors, but from the steady case each 2.0 V valley is expected
+to take the circuit's output more than 1 % under nominal. A rectified supply
+whose valleys stay at or above the range's minimum is inside the specified
+input range.
 
 Plots
 -----
@@ -584,7 +615,7 @@ The plots were drawn by tools/plots.py, as committed beside them, from the
 runs of ``make plots`` and ``make ripple`` at commit bc4ca44: start-up from
 both starting states, the load step, rejection and the model's rejection at
 tt, the loop gain at the condition with the least phase margin at ff_hot, and
-the ripple record at ss_cold.
+the model's ripple record at ss_cold.
 
 .. image:: plots/load_step.png
 .. image:: plots/loop.png
@@ -609,6 +640,6 @@ These stand on the pending list (signoff/pending), which CI prints:
   1.2 V range, the release peak 110.4 % at ss_hot, the short release 115.9 %
   at ff_cold, and the clamp's loop falls short at ss_hot, where the clamp
   conveys little.
-* Stretch rows: rejection at 1 MHz, the 100 ns load pulse and the 1 us line
-  step's dip miss their limits.
+* Stretch rows: rejection at 1 MHz, the 100 ns load pulse and the line step's
+  dip, on its 1 us return to the minimum at no load, miss their limits.
 * No output noise bench and no power-down case yet.

@@ -5,9 +5,11 @@
 // swing, VG's ceiling under the input, the pass device's square law and the dropout limit.
 // Not modelled: the current reference and its start-up, the class-AB drive's slewing and
 // the pull-down boost, the adaptive bias (its gain is frozen at the fit's load), the
-// amplifier's poles past its second, and temperature. We use it for the fit's range and
-// load from DC to about 1 MHz, with inputs from the range's minimum less 0.5 V (where the
-// dropout is measured) to 5.0 V. Load steps and start-up need the transistors.
+// amplifier's poles past its second, and temperature. It holds for the fit's range and
+// load from DC to about 1 MHz, with inputs from the range's minimum to 5.0 V. The dropout
+// limit is fitted 0.5 V under the minimum, but there the model is not borne out at ss_cold
+// in the 1.2 V range, where the transistors leave regulation and the model does not
+// (oveldo datasheet, Verilog-A model). Load steps and start-up need the transistors.
 
 `include "constants.vams"
 `include "disciplines.vams"

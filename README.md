@@ -2,7 +2,7 @@
 
 oveldo is a capacitor-less linear regulator for a SKY130 power-management chip. It gives 1.2 V (SEL low, 2.5 to 5.0 V in) or 1.8 V (SEL high, 3.0 to 5.0 V in) at 0 to 1 mA, stable with 10 to 100 pF of load and no external capacitor, from -40 to 125 C. A native 5 V NMOS follower pre-regulates the source of the PMOS pass device, and its gate rides a bipolar stack two emitter-base drops above the output. Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice and judged by `signoff`.
 
-The core (error_amp, pass_stage, feedback_divider and release_clamp) is drawn, one short Magic script a block, and every row simulates it as its C-only extraction; the current reference and the gate bias are simulated as schematics. A class-AB gate drive carries the output's slew current into the pass gate, so the loop needs no external capacitor and the load step stays within its limit. A release clamp sinks current from the output once it stands about 3 % above nominal, which holds the load release, the release of an output short and a start-up with the reference already present under 110 %. A continuous-time Verilog-A model (model/oveldo.va, OpenVAF), fitted at each corner from short decks on the extracted core, agreed with the transistors' supply rejection at 10 kHz within 1.6 dB in the run named under Results, and carries the long rectifier-ripple records. The datasheet is doc/datasheet.rst.
+The core (error_amp, pass_stage, feedback_divider and release_clamp) is drawn, one short Magic script a block, and every row simulates it as its C-only extraction; the current reference and the gate bias are simulated as schematics. A class-AB gate drive carries the output's slew current into the pass gate, so the loop needs no external capacitor and the load step stays within its limit at tt, ss_cold and ff_hot; at two crossing corners in the 1.2 V range, ss at 125 C and ff at 125 C with high passives, it misses (154.7 and 156.9 mV against 150 mV in the crossing-corner run named under Results), as listed in signoff/pending. A release clamp sinks current from the output once it stands about 3 % above nominal, which holds the load release, the release of an output short and a start-up with the reference already present under 110 %. A continuous-time Verilog-A model (model/oveldo.va, OpenVAF), fitted at each corner from short decks on the extracted core, agreed with the transistors' supply rejection at 10 kHz within 1.6 dB in the run named under Results, and carries the long rectifier-ripple records. The datasheet is doc/datasheet.rst.
 
 ## Block diagram
 
@@ -85,7 +85,7 @@ Rows of the project, from the design review, in the same run:
 | the model's own rejection at 10 kHz, 1 mA | ≥ 40 dB | 42.3 dB | ss_cold, 1.8 V | met |
 | 1 mA, 100 ns pulse into 10 pF, lowest (stretch) | ≥ 90 % | 65.0 % | ff_hot, 1.2 V | missed |
 | same pulse, highest (stretch) | ≤ 110 % | 122.0 % | ff_hot, 1.2 V | missed |
-| line step minimum to 5.0 V in 1 us, lowest (stretch) | ≥ 90 % | 82.8 % | ss_cold, 1.2 V | missed |
+| line step minimum to 5.0 V and back in 1 us, lowest (stretch): the dip comes on the return to the minimum at no load | ≥ 90 % | 82.8 % | ss_cold, 1.2 V | missed |
 | same line step, highest (stretch) | ≤ 110 % | 104.1 % | tt, 1.2 V | met |
 
 Printed by the startup bench in the same run, with no limit: the 100 us input ramp peaks at 106.2 % (ff_hot, 1.2 V range), and the input draws 13.6 mA during the 100 us output short at 5.0 V at ss_cold (8.9 mA at tt, 4.1 mA at ff_hot), since nothing limits the output current.
@@ -103,7 +103,7 @@ CI's time goes mostly to the spec group of signoff/oveldo.toml. In the run of co
 
 The crossing corners (`make crossings`, doc/crossings.rst) ran at commit c94136f, the same circuit, with the drawn core extracted. They miss the load-step undershoot at ff_passives_high and ss_hot in the 1.2 V range (156.9 mV worst), the release peak at ss_hot (110.4 %), the clamp's loop at ss_hot (the clamp under its 5 uA line at 2.5 V, 23 deg with the boost forced at 5.0 V) and the short release at ff_cold (115.9 %); the boost's loop now holds (47.0 deg worst). The three loop benches alone ran again at those corners on the tree of commit 357d952, after the route loads joined them: the boost's loop reads 46.7 deg worst and the clamp's loop misses at the same two points (38.3 deg in the 1.8 V range). The open items, with their reasons, are in [signoff/pending](signoff/pending), which CI prints.
 
-The long rectifier-ripple records (`make ripple`, not part of CI) ran on the model fitted at tt, ss_cold and ff_hot, at commit bc4ca44 (the same circuit): a full-wave rectified 50 Hz and 60 Hz input from 0.5 V under the range's minimum to 5.0 V for 120 ms, 1 mA, 100 pF. The output never left regulation (no time more than 1 % under nominal), and the worst ripple was 13.2 mV at 60 Hz at ss_cold in the 1.8 V range. The datasheet gives every corner.
+The long rectifier-ripple records (`make ripple`, not part of CI) ran on the model fitted at tt, ss_cold and ff_hot, at commit bc4ca44 (the same circuit): a full-wave rectified 50 Hz and 60 Hz input from 0.5 V under the range's minimum to 5.0 V for 120 ms, 1 mA, 100 pF. On the model the output never left regulation (no time more than 1 % under nominal), and the worst ripple was 13.2 mV at 60 Hz at ss_cold in the 1.8 V range. These records are the model's alone: on the transistors at ss_cold in the 1.2 V range a steady 2.0 V input, the records' valley, at 1 mA holds the output 1.39 % under nominal, so there the model is not borne out below the range's minimum (the run is named in the datasheet, under Verilog-A model). The datasheet gives every corner.
 
 ## Set-up
 
