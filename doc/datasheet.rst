@@ -515,14 +515,12 @@ over the output.
 The model holds for the range, corner and load that it was fitted at, from DC
 to about 1 MHz, with inputs from the range's minimum to 5.0 V. Its dropout
 limit is fitted 0.5 V under the minimum, but below the minimum the model is
-not borne out at ss_cold in the 1.2 V range, where the transistors leave
-regulation at 2.0 V in (the run above) and the model's ripple record, whose
-valleys reach 2.0 V, does not (Ripple records). Its small-signal parameters
-are frozen at the fit's operating point. It leaves out the current reference
-and its start-up, the drive's slewing and the pull-down boost, the adaptive
-bias's change with the load, the amplifier's poles past its second, the
-release clamp (off in regulation) and temperature. Load steps, start-up and
-brown-outs need the transistors.
+not borne out at ss_cold in the 1.2 V range (Ripple records). Its small-signal
+parameters are frozen at the fit's operating point. It leaves out the current
+reference and its start-up, the drive's slewing and the pull-down boost, the
+adaptive bias's change with the load, the amplifier's poles past its second,
+the release clamp (off in regulation) and temperature. Load steps, start-up
+and brown-outs need the transistors.
 
 With the planted shorted cascode in error_amp, the same run's fault check
 refitted the model from the faulty blocks. The fitted amplifier gain fell from
@@ -601,12 +599,12 @@ valley was run, because the model is not fitted below the dropout bench's
 input.
 
 The transistors do not bear out the 1.2 V range's record at ss_cold: there a
-steady input at the records' 2.0 V valley takes the output out of regulation
-at 1 mA (the regulate run under Verilog-A model). The rectified input was not
-run on the transistors, but from the steady case each 2.0 V valley is expected
-to take the circuit's output more than 1 % under nominal. A rectified supply
-whose valleys stay at or above the range's minimum is inside the specified
-input range.
+steady input at the records' 2.0 V valley holds the output 1.39 % under
+nominal at 1 mA (the regulate run under Verilog-A model), where the model's
+lowest is 99.72 %. From that steady case each 2.0 V valley is expected to take
+the circuit's output more than 1 % under nominal. A rectified supply whose
+valleys stay at or above the range's minimum is inside the specified input
+range.
 
 Plots
 -----

@@ -103,7 +103,7 @@ CI's time goes mostly to the spec group of signoff/oveldo.toml. In the run of co
 
 The crossing corners (`make crossings`, doc/crossings.rst) ran at commit c94136f, the same circuit, with the drawn core extracted. They miss the load-step undershoot at ff_passives_high and ss_hot in the 1.2 V range (156.9 mV worst), the release peak at ss_hot (110.4 %), the clamp's loop at ss_hot (the clamp under its 5 uA line at 2.5 V, 23 deg with the boost forced at 5.0 V) and the short release at ff_cold (115.9 %); the boost's loop now holds (47.0 deg worst). The three loop benches alone ran again at those corners on the tree of commit 357d952, after the route loads joined them: the boost's loop reads 46.7 deg worst and the clamp's loop misses at the same two points (38.3 deg in the 1.8 V range). The open items, with their reasons, are in [signoff/pending](signoff/pending), which CI prints.
 
-The long rectifier-ripple records (`make ripple`, not part of CI) ran on the model fitted at tt, ss_cold and ff_hot, at commit bc4ca44 (the same circuit): a full-wave rectified 50 Hz and 60 Hz input from 0.5 V under the range's minimum to 5.0 V for 120 ms, 1 mA, 100 pF. On the model the output never left regulation (no time more than 1 % under nominal), and the worst ripple was 13.2 mV at 60 Hz at ss_cold in the 1.8 V range. These records are the model's alone: on the transistors at ss_cold in the 1.2 V range a steady 2.0 V input, the records' valley, at 1 mA holds the output 1.39 % under nominal, so there the model is not borne out below the range's minimum (the run is named in the datasheet, under Verilog-A model). The datasheet gives every corner.
+The long rectifier-ripple records (`make ripple`, not part of CI) ran on the model fitted at tt, ss_cold and ff_hot, at commit bc4ca44 (the same circuit): a full-wave rectified 50 Hz and 60 Hz input from 0.5 V under the range's minimum to 5.0 V for 120 ms, 1 mA, 100 pF. On the model the output never left regulation (no time more than 1 % under nominal), and the worst ripple was 13.2 mV at 60 Hz at ss_cold in the 1.8 V range. These records are the model's alone: on the transistors at ss_cold in the 1.2 V range a steady 2.0 V input, the records' valley, at 1 mA holds the output 1.39 % under nominal in the regulate bench (`signoff sim` at ss_cold, commit 1305d97, 2026-12-26, written up in the datasheet under Verilog-A model), so there the model is not borne out below the range's minimum. The datasheet gives every corner.
 
 ## Set-up
 
