@@ -9,7 +9,7 @@
 // load from DC to about 1 MHz, with inputs from the range's minimum to 5.0 V. The dropout
 // limit is fitted 0.5 V under the minimum, but there the model is not borne out at ss_cold
 // in the 1.2 V range, where the transistors leave regulation and the model does not
-// (oveldo datasheet, Verilog-A model). Load steps and start-up need the transistors.
+// (oveldo datasheet, Ripple records). Load steps and start-up need the transistors.
 
 `include "constants.vams"
 `include "disciplines.vams"
