@@ -42,7 +42,7 @@ Areas come from each block's own `signoff run` on a clean clone of commit 800c8f
 
 ## Results
 
-Every figure below comes from `.ci/run` (`make check`) on a clean clone of commit 800c8f2 on 2026-12-25, with ../shared beside it and an empty HOME, which exited 0 in 15 min 34 s (934 s) on 8 cores; `signoff run` ended SIGNOFF PASS for signoff/oveldo.toml and for each drawn block's configuration. The drawn core (error_amp, pass_stage, feedback_divider, release_clamp) is simulated as its C-only extraction and the current reference and gate bias as schematics; signoff's own table calls such a mixed run "on the schematic". Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V / 3.0 V, -40 C, passives high) and ff_hot (ff, 5.0 V, 125 C, passives low), and each bench also runs at the range's minimum input and at 5.0 V. Worst values are over both ranges. The run met all 30 of its binding rows; only the stretch rows below miss, and they gate nothing. Its fault check caught the three planted faults of the configuration. The drawn blocks' figures come from their own configurations in the same run (extraction), each ended SIGNOFF PASS (DRC, LVS, extraction, one row each, and the planted layout fault of error_amp, feedback_divider and release_clamp). The source of each figure is the extraction, except the current reference's start-up (schematic) and the model's rows (the model, and the model against the extraction).
+Every figure below comes from `.ci/run` (`make check`) on a clean clone of commit 800c8f2 on 2026-12-25, with ../shared beside it and an empty HOME, which exited 0 in 15 min 34 s (934 s) on 8 cores; `signoff run` ended SIGNOFF PASS for signoff/oveldo.toml and for each drawn block's configuration. The latest such run, on a clean clone of commit 13c9ff0 on 2026-12-26 (changed since 800c8f2 in documents and a comment of the model only), exited 0 in 21 min 34 s (1294 s), with SIGNOFF PASS for all five configurations, 491 tests passed and the same four stretch rows missed at the same worst values. The drawn core (error_amp, pass_stage, feedback_divider, release_clamp) is simulated as its C-only extraction and the current reference and gate bias as schematics; signoff's own table calls such a mixed run "on the schematic". Corners are tt (3.3 V, 27 C), ss_cold (ss, 2.5 V / 3.0 V, -40 C, passives high) and ff_hot (ff, 5.0 V, 125 C, passives low), and each bench also runs at the range's minimum input and at 5.0 V. Worst values are over both ranges. The run met all 30 of its binding rows; only the stretch rows below miss, and they gate nothing. Its fault check caught the three planted faults of the configuration. The drawn blocks' figures come from their own configurations in the same run (extraction), each ended SIGNOFF PASS (DRC, LVS, extraction, one row each, and the planted layout fault of error_amp, feedback_divider and release_clamp). The source of each figure is the extraction, except the current reference's start-up (schematic) and the model's rows (the model, and the model against the extraction).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
